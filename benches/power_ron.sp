@@ -1,0 +1,38 @@
+power_ron
+
+* battery
+VBAT bat 0 {vbat}
+RBAT bat vb 0.15
+
+* on-resistance, each switch carrying 100 mA with its gate at the rail
+XON_P vb 0 swp 0 0 power_stage
+IP swp 0 100m
+XON_N vb 0 swn vb vb power_stage
+IN 0 swn 100m
+
+* gate charge: GP rises while SW falls from VBAT, then GN rises at SW = 0
+XQG vb 0 swq gpq gnq power_stage
+VGP gp_src 0 pwl(0 0 10n 0 12n {vbat})
+RGP gp_src gpq 2
+VGN gn_src 0 pwl(0 0 60n 0 62n {vbat})
+RGN gn_src gnq 2
+VSW sw_src 0 pwl(0 {vbat} 10n {vbat} 14n 0)
+RSW sw_src swq 0.1
+
+.save v(vb) v(swp) v(swn) i(VGP) i(VGN)
+.option method=gear
+
+.control
+op
+let ron_p = (v(vb) - v(swp)) / 0.1
+let ron_n = v(swn) / 0.1
+echo "ron_p_ohm = $&ron_p"
+echo "ron_n_ohm = $&ron_n"
+tran 0.05n 110n
+meas tran qp_c integ i(VGP) from=9n to=55n
+meas tran qn_c integ i(VGN) from=59n to=105n
+meas tran vbat_level find v(vb) at=1n
+let qg = -(qp_c + qn_c) * vbat_level * 1e9
+echo "qg_nj = $&qg"
+.endc
+.end

@@ -1,0 +1,12 @@
+akispwm VPOS accuracy at 20 mA
+.param code = {dim}
+.param iload = 20m
+.param force = 0
+.param en_start = 0
+.param en_time = 1n
+.param tstop = 40u
+* VE at the 20 mA working point
+.param ve0 = 0.41
+.include benches/board.inc
+.include benches/steady.inc
+.end

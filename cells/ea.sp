@@ -1,0 +1,107 @@
+ea error amplifier
+
+.subckt ea VDD VSS VREF FB VE VC0 PARK IB
+
+* Take the bias and build the PMOS bias leg
+* W/L = 8 holds IB near 0.6 V, so the 15 uA sink M7 still saturates at VE = 0.2 V.
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1 pbias IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Input stage
+* 10 uA tail. The 40 um2 pair runs near weak inversion for gm and matching.
+* The LVT mirror leaves the pair 0.3 V of VDS at ss_cold with the inputs at 1.2 V.
+XM1 d1 VREF tail VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM2 d2 FB tail VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XM3 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM4 nd nd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 n1 nd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Steer the pair drains
+* While PARK is high the pair keeps its tail current and dumps it into VDD.
+* The tail node then never moves, so FB gets no kick through the pair's gate
+* capacitance when the park is released.
+XMSA n1 parkb d1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSB nd parkb d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSC VDD PARK d1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD VDD PARK d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Output stage
+* 15 uA, gm of M6 about 120 uS puts the output pole far above the 7 MHz GBW.
+XM6 VE n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM7 VE IB VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* Miller compensation
+* 2 pF sets GBW near 7 MHz. Rz of 8 kohm, about 1/gm of M6, cancels the
+* right-half-plane zero.
+XCC n1 nz sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+XRZ nz VE VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
+
+* Type-II network
+* R2 1.5 Mohm with C1 50 pF puts the zero at 2.1 kHz, C2 0.5 pF the pole at 210 kHz.
+XR2 VE nr VSS sky130_fd_pr__res_high_po w=0.35 l=1540
+XC1 nr FB sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+XC2 VE FB sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* Clamp and park levels
+* VC0 is read by a gate only, so a non-inverting stage rebuilds it across a
+* 1.26 Mohm divider. H = 3.15 VC0 and P = 1.45 VC0 then follow VC0 by ratio
+* instead of depending on the bias current. 2 uA tail, 1 pF Miller capacitor.
+XMGT gt pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGA go VC0 gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGB gc lt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGC gc gc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGD go gc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGH lh go VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGI lh pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCM go lh sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XR3 lh lp VSS sky130_fd_pr__res_high_po w=0.35 l=697.5
+XR4 lp lt VSS sky130_fd_pr__res_high_po w=0.35 l=183.9
+XR5 lt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=409.9
+
+* Lower clamp
+* At the clamp MLD must sink the whole 10 uA tail, so MLA carries about 60 %
+* of its 2.5 uA and VE sits 15 mV below VC0. MLO swallows the first 0.4 uA of
+* MLA, so the clamp leaks nothing into n1 once VE is 0.1 V above VC0.
+XMLT ls pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLA lc VE ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMLB VSS VC0 ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* Upper clamp
+* Same sizes against H. MUD sinks from the mirror diode, so the mirror lifts
+* n1 and turns M6 off, and VE sits about 20 mV above H.
+XMUT us pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMUA VSS VE us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMUB uc lh us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMUO uc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMUC uc uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUD nd uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+
+* Park follower
+* While the input pair is steered away, this pair pulls n1 down through MKD
+* and up through MKF and the input mirror until VE equals P. n1 stays near
+* its working level, so the loop takes over without a step. 2 uA tail, the
+* 4x mirrors give 8 uA either way.
+XMKS ks parkb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKT kt pbias ks VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMKA ka VE kt VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMKB kb lp kt VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMKC ka ka VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKD n1 ka VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMKE kb kb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKF nd kb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* Ground the park diodes while PARK is low
+* Leakage through the open switch MKS otherwise biases the pair at ff_hot,
+* and its feedback from VE to n1 costs about 25 dB of gain.
+XMKG ka parkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKH kb parkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Invert PARK
+XMPN parkb PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPP parkb PARK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends ea

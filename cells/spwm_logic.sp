@@ -1,0 +1,55 @@
+* spwm_logic
+.subckt spwm_logic VDD VSS CLK CKV FORCE_PWM EN BIAS_OK CMP BLANK ZC DIM_P2 DIM_P1 DIM_P0
++ ON LS PARK VCO_EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
+
+* enable and park
+xpark EN BIAS_OK VSS VSS VDD VDD disable sky130_fd_sc_hd__nand2_1
+xparkbuf disable VSS VSS VDD VDD PARK sky130_fd_sc_hd__buf_2
+xenint disable VSS VSS VDD VDD en_int sky130_fd_sc_hd__inv_1
+xvcoen en_int VSS VSS VDD VDD VCO_EN sky130_fd_sc_hd__buf_1
+
+* clear the selector while parked, at each set and through the blanking time
+* A clear of a gate delay or two can end while the flop that caused the set is
+* still latching its clock edge, so the clear is held until blanking ends.
+xqdelay q VSS VSS VDD VDD q_delayed sky130_fd_sc_hd__dlygate4sd3_1
+xqedge q_delayed q VSS VSS VDD VDD q_edge sky130_fd_sc_hd__and2b_1
+xclr set q_edge BLANK disable VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor4_1
+xsetn set q_edge BLANK VSS VSS VDD VDD set_b sky130_fd_sc_hd__nor3_1
+
+* selector flip-flops, D tied high
+xffclk CLK VDD clear_b VSS VSS VDD VDD q_clk sky130_fd_sc_hd__dfrtp_1
+xffvco CKV VDD clear_b VSS VSS VDD VDD q_vco sky130_fd_sc_hd__dfrtp_1
+xforce q_vco FORCE_PWM VSS VSS VDD VDD q_vco_eff sky130_fd_sc_hd__or2_1
+
+* DCM guard: zero crossing seen, or two CLK edges since the set
+* The ZC flop is preset while parked, so the first cycle after enable may start at once.
+xffzc ZC VDD set_b en_int VSS VSS VDD VDD q_zc q_zc_n sky130_fd_sc_hd__dfbbp_1
+xfft1 CLK VDD clear_b VSS VSS VDD VDD q_t1 sky130_fd_sc_hd__dfrtp_1
+xfft2 CLK q_t1 clear_b VSS VSS VDD VDD q_t2 sky130_fd_sc_hd__dfrtp_1
+xzcdone q_zc q_t2 VSS VSS VDD VDD zc_done sky130_fd_sc_hd__or2_1
+
+* set: both clocks seen, cycle ended, and VE above VC0 (comparator low)
+xset CMP q_clk q_vco_eff zc_done VSS VSS VDD VDD set sky130_fd_sc_hd__and4b_1
+
+* reset: comparator after blanking, or parked
+xblankn BLANK VSS VSS VDD VDD blank_n sky130_fd_sc_hd__inv_1
+xreset CMP blank_n disable VSS VSS VDD VDD reset sky130_fd_sc_hd__a21o_1
+
+* reset-dominant latch
+xlatchq reset q_n VSS VSS VDD VDD q sky130_fd_sc_hd__nor2_1
+xlatchqn set q VSS VSS VDD VDD q_n sky130_fd_sc_hd__nor2_1
+xonbuf q VSS VSS VDD VDD ON sky130_fd_sc_hd__buf_2
+
+* low side on after the high side until the zero crossing
+xls q zc_done disable VSS VSS VDD VDD LS sky130_fd_sc_hd__nor3_1
+
+* DIM_P decoder to one-hot tap select
+xsel0 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__nor3_1
+xsel1 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL1 sky130_fd_sc_hd__nor3b_1
+xsel2 DIM_P2 DIM_P0 DIM_P1 VSS VSS VDD VDD SEL2 sky130_fd_sc_hd__nor3b_1
+xsel3 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL3 sky130_fd_sc_hd__and3b_1
+xsel4 DIM_P1 DIM_P0 DIM_P2 VSS VSS VDD VDD SEL4 sky130_fd_sc_hd__nor3b_1
+xsel5 DIM_P1 DIM_P2 DIM_P0 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__and3b_1
+xsel6 DIM_P0 DIM_P2 DIM_P1 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__and3b_1
+xsel7 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__and3_1
+.ends spwm_logic

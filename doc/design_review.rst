@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design by reading it against the specification.
+Each finding below has its failing case, its severity, the fix taken into the
+design, and the test or run that covers it with its latest result. Results are
+from schematic simulations at the typical corner (tt: 1.8 V, 25 C, VBAT 3.6 V)
+unless a corner is named. The runs named as make targets are recorded here by
+hand from their printed figures.
+
+First review (R1 to R11)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, latest result
+   * - R1
+     - A linear VCO with its threshold at VC0 gives 300 kHz at 5 mA but only
+       about 650 kHz at 50 mA, so the VCO and not CLK sets the 50 mA frequency.
+     - serious
+     - Square-law V-I with threshold VT = VC0 + 0.09 V.
+     - Rows vco_stop, vco_light_load, vco_heavy_load (bench vco_law).
+       tt: 0 kHz, 319 kHz, 1698 kHz, met. ss_cold: the law folds back above
+       VE - VC0 = 0.2 V and f300 is not reached (listed as pending).
+       load50 at tt runs at 1000 kHz (fsw_50ma met).
+   * - R2
+     - Periods counted on SW read DCM ringing as extra periods, about 600 kHz
+       for 300 kHz.
+     - serious
+     - Periods are marked by the latch output rising through VDD/2.
+     - pytest test_ringing_read_on_latch_output (300 kHz within 1 %) and
+       test_ringing_counted_on_sw_would_be_wrong: both pass.
+   * - R3
+     - Loop crossover spreads about six times with load and code in SPWM, and a
+       fixed-frequency plant hides the worst case.
+     - serious
+     - Zero at a quarter of the lowest crossover, pole at four times the
+       highest, R2 1.5 Mohm and C1 50 pF in the EA network.
+     - make review-steps (load steps 5 to 6, 20 to 22 and 35 to 40 mA).
+       RESULT_R3. The model sweep of the loop margin is not built yet
+       (row loop_pm pending).
+   * - R4
+     - At codes 6 and 7 from 3.3 V and 50 mA the conduction time passes the
+       1 us period, so the converter would enter CCM and double its period.
+     - serious
+     - A set waits for the zero crossing (or two CLK edges), so the converter
+       never enters CCM.
+     - make review-ccm (codes 6 and 7, VBAT 3.3 V, 50 mA). RESULT_R4.
+   * - R5
+     - A ramp sized for a resistive load leaves the plant pole in the right
+       half plane with a current-source load at VBAT 3.8 V and code 7.
+     - serious
+     - Ramp of 0.14 A/us nominal, at least 0.105 A/us at every corner.
+     - Rows ramp_slope_min and ramp_slope_max (bench ramp_slope).
+       tt 0.141 A/us, met. The plant pole is printed by the model, not built
+       yet.
+   * - R6
+     - With FORCE_PWM and no load every CLK edge gives a pulse as long as the
+       blanking time, which pumps VPOS up.
+     - serious
+     - The set is gated by the unblanked comparator, so no pulse issues while
+       VE is below VC0.
+     - Row logic_skip (bench logic_set, all corners): 0 pulses, met.
+       make review-skip (FORCE_PWM at 0 and 0.5 mA, 150 us). RESULT_R6.
+   * - R7
+     - At power-up the latch and flops can come up set and the shifters
+       undefined; with EN low the EA winds to a rail.
+     - serious
+     - EN AND bias_ok holds the latch reset, the flops cleared, the VCO stopped
+       and both gates off; VE is parked at the VCO threshold; the shifters
+       default to off without VDD.
+     - make review-powerup (VDD ramp with the latch preset, FORCE_PWM 0 and 1;
+       EN low for 50 us then released at 5 mA). RESULT_R7.
+   * - R8
+     - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
+       NMOS pair starts near 0.85 V, so a VE range between them fails.
+     - serious
+     - Sense gain 1.5 V/A, VC0 = 0.20 V, upper VE clamp at VC0 + 0.45 V, lvt
+       PMOS comparator inputs.
+     - Row comparator_delay (bench comparator, VE 0.25 to 0.65 V):
+       tt 23.6 ns, ss_cold 22.8 ns, met.
+   * - R9
+     - An NMOS pair at 1.2 V with a standard PMOS mirror leaves the inputs near
+       triode at ss_cold, and the gain collapses.
+     - not rated serious
+     - pfet_01v8_lvt mirror load.
+     - Row ea_dc_gain (bench ea_loop): tt 77.2 dB, ss_cold 72.5 dB, met.
+   * - R10
+     - The self-clearing set pulse lasts 0.2 to 0.7 ns, too short to time the
+       ramp or the blanking from it.
+     - serious
+     - Ramp and blanking start from the latch output; the set pulse only sets
+       the latch. The selector clear is held through the blanking time.
+     - Rows logic_vco_slower, logic_clock_slower, logic_force_pwm, logic_skip,
+       logic_dcm_guard and logic_set_misses (bench logic_set): met at tt,
+       ss_cold and ff_hot.
+   * - R11
+     - About 50 to 75 converter transients at 4 to 8 CPU minutes each exceed
+       CI's time.
+     - serious
+     - Only measured nodes are saved, the output and the EA are precharged,
+       and each bench has its minutes.
+     - The cost table in the simulation cost document. RESULT_R11.
+
+Second review (C1 to C3)
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, latest result
+   * - C1
+     - A signed frequency error passes any converter that runs slow, since
+       (f - 1 MHz) / 1 MHz is negative, and a signed model error passes any
+       model that reads low.
+     - serious
+     - fsw_error_pct and vpos_error_pct are absolute. The model's
+       eff20_delta_pts must be absolute too.
+     - pytest test_frequency_error_both_signs (800 kHz and 1.2 MHz both give
+       20 %) and test_vpos_error_both_signs: pass. The model is not built.
+   * - C2
+     - At code 0, VBAT 4.2 V and 50 mA the turn-off delay lowers VE - VC0 to
+       about 0.24 V, where the VCO runs below 1 MHz and sets the frequency.
+     - serious
+     - RESULT_C2_FIX
+     - make review-code0 (code 0, VBAT 4.2 V, 50 mA). RESULT_C2.
+   * - C3
+     - A 60 us run that starts at the target can pass on the precharged
+       capacitor while the output collapses, and a slow loop tail can hide a
+       real error.
+     - serious
+     - vpos_error_pct is taken from the mean of the last ten periods, and the
+       run fails unless VPOS drifts less than 0.5 mV across them (least-squares
+       line). VE is precharged near its working point.
+     - pytest test_drifting_output_fails: pass. Converter runs that have not
+       settled give no figure, so their rows fail (see the pending list).

@@ -1,0 +1,144 @@
+"""Converter figures from a transient: periods, efficiency, frequency, ripple."""
+
+import numpy as np
+
+SETTLE_PERIODS = 10
+DRIFT_LIMIT_V = 0.5e-3
+CLOCK_HZ = 1.0e6
+
+
+class MeasureError(Exception):
+    """A waveform from which the figure cannot be taken."""
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level, linearly interpolated."""
+    level = np.broadcast_to(level, values.shape)
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0 = values[index] - level[index]
+    v1 = values[index + 1] - level[index + 1]
+    fraction = v0 / (v0 - v1)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def period_marks(time, latch, vdd):
+    """Period starts: the latch output rising through half of VDD."""
+    return crossings(time, latch, 0.5 * np.asarray(vdd), rising=True)
+
+
+def sample(time, values, at):
+    return np.interp(at, time, values)
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values from start to stop."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.4g} to {stop:.4g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([sample(time, values, start)], values[inside], [sample(time, values, stop)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def mean(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+def settled_window(marks, periods=SETTLE_PERIODS):
+    """The last whole periods: returns their marks (periods + 1 of them)."""
+    if len(marks) < periods + 1:
+        raise MeasureError(f"{max(len(marks) - 1, 0)} whole periods, at least {periods} needed")
+    return marks[-(periods + 1):]
+
+
+def drift(time, vpos, window):
+    """Change of VPOS across the window, from a least-squares line through it.
+
+    A fitted line is used because SPWM periods of unequal length give single
+    periods unequal means, which would make a first-against-last comparison noisy.
+    """
+    inside = (time >= window[0]) & (time <= window[-1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few samples inside the drift window")
+    weights = np.gradient(time[inside])
+    slope = np.polyfit(time[inside], vpos[inside], 1, w=np.sqrt(weights))[0]
+    return float(slope * (window[-1] - window[0]))
+
+
+def check_settled(time, vpos, window):
+    change = drift(time, vpos, window)
+    if abs(change) >= DRIFT_LIMIT_V:
+        raise MeasureError(
+            f"VPOS drifts {change * 1e3:.3f} mV across the last {len(window) - 1} periods"
+            f" (at most {DRIFT_LIMIT_V * 1e3:.1f} mV): not settled")
+    return change
+
+
+def frequency(window):
+    return (len(window) - 1) / (window[-1] - window[0])
+
+
+def ripple(time, vpos, window):
+    inside = (time >= window[0]) & (time <= window[-1])
+    if not np.any(inside):
+        raise MeasureError("no sample inside the ripple window")
+    return float(np.max(vpos[inside]) - np.min(vpos[inside]))
+
+
+def efficiency(waves, window, cout):
+    """Load energy, corrected for the output capacitor, over VBAT and VDD energy."""
+    time = waves["time"]
+    start, stop = window[0], window[-1]
+    energy_in = (integral(time, waves["vbat"] * waves["ibat"], start, stop)
+                 + integral(time, waves["vdd"] * waves["ivdd"], start, stop))
+    energy_load = integral(time, waves["vpos"] * waves["iload"], start, stop)
+    vcap = waves["vcap"]
+    stored = 0.5 * cout * (sample(time, vcap, stop) ** 2 - sample(time, vcap, start) ** 2)
+    if energy_in <= 0:
+        raise MeasureError(f"no input energy ({energy_in:.4g} J) in the window")
+    return (energy_load + stored) / energy_in
+
+
+def error_pct(value, nominal):
+    """Absolute error against nominal, in percent."""
+    return abs(value - nominal) / nominal * 100.0
+
+
+def converter_figures(waves, cout):
+    """Every steady-state figure of one converter run; fails unless VPOS has settled."""
+    time = waves["time"]
+    marks = period_marks(time, waves["on"], waves["vdd"])
+    window = settled_window(marks)
+    fsw = frequency(window)
+    vpos_mean = mean(time, waves["vpos"], window[0], window[-1])
+    nominal = float(np.median(waves["vnom"]))
+    figures = {
+        "fsw_khz": fsw / 1e3,
+        "fsw_error_pct": error_pct(fsw, CLOCK_HZ),
+        "efficiency_pct": 100.0 * efficiency(waves, window, cout),
+        "ripple_mv": 1e3 * ripple(time, waves["vpos"], window),
+        "vpos_v": vpos_mean,
+        "vpos_error_pct": error_pct(vpos_mean, nominal),
+        "drift_mv": 1e3 * drift(time, waves["vpos"], window),
+    }
+    if "ve" in waves:
+        figures["ve_v"] = mean(time, waves["ve"], window[0], window[-1])
+    try:
+        check_settled(time, waves["vpos"], window)
+    except MeasureError as error:
+        found = ", ".join(f"{name} {value:.5g}" for name, value in figures.items())
+        raise MeasureError(f"{error} ({found})") from None
+    return figures
+
+
+def quiescent_ua(waves, start, stop):
+    """Average current from VDD and VBAT together, in uA."""
+    time = waves["time"]
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s lies outside the run")
+    total = waves["ivdd"] + waves["ibat"]
+    return 1e6 * mean(time, total, start, stop)

@@ -1,0 +1,158 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, ROOT)
+
+from measure import converter, logic  # noqa: E402
+from measure.converter import MeasureError  # noqa: E402
+from measure.waves import WaveError, read_wrdata  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name, needed=()):
+    return read_wrdata(os.path.join(CASES, name), needed)
+
+
+# steady converter with a known answer
+def test_steady_figures():
+    figures = converter.converter_figures(case("steady_625k.txt"), cout=10e-6)
+    assert figures["fsw_khz"] == pytest.approx(625.0, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 50.0 / (54.0 + 0.36), rel=1e-3)
+    assert figures["ripple_mv"] == pytest.approx(4.0, rel=0.01)
+    assert figures["vpos_error_pct"] < 0.01
+
+
+def test_low_output_reads_its_error():
+    figures = converter.converter_figures(case("low_output.txt"), cout=10e-6)
+    assert figures["vpos_v"] == pytest.approx(2.45, abs=1e-4)
+    assert figures["vpos_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["fsw_error_pct"] == pytest.approx(0.0, abs=0.1)
+
+
+def test_marks_are_rising_edges():
+    waves = case("steady_625k.txt")
+    marks = converter.period_marks(waves["time"], waves["on"], waves["vdd"])
+    assert marks[0] == pytest.approx(0.2e-6, abs=6e-9)
+    assert np.diff(marks) == pytest.approx(np.full(len(marks) - 1, 1 / 625e3), rel=1e-3)
+
+
+def test_capacitor_energy_is_credited():
+    waves = case("steady_625k.txt")
+    time = waves["time"]
+    rising = dict(waves)
+    rising["vcap"] = waves["vcap"] + 1e-3 * (time - time[0]) / (time[-1] - time[0])
+    window = converter.settled_window(converter.period_marks(time, waves["on"], waves["vdd"]))
+    flat = converter.efficiency(waves, window, 10e-6)
+    credited = converter.efficiency(rising, window, 10e-6)
+    assert credited > flat
+
+
+# ringing on SW: periods come from the latch output
+def test_ringing_read_on_latch_output():
+    waves = case("dcm_ringing.txt")
+    marks = converter.period_marks(waves["time"], waves["on"], waves["vdd"])
+    assert converter.frequency(marks) == pytest.approx(300e3, rel=0.01)
+
+
+def test_ringing_counted_on_sw_would_be_wrong():
+    waves = case("dcm_ringing.txt")
+    time = waves["time"]
+    edges = converter.crossings(time, waves["sw"], 0.5 * waves["vdd"])
+    inside = edges[(edges > 0.5e-6) & (edges < time[-1] - 1e-6)]
+    rate = len(inside) / (inside[-1] - inside[0])
+    assert rate > 1.5 * 300e3
+
+
+# unsettled output must not give a figure
+def test_drifting_output_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        converter.converter_figures(case("drifting.txt"), cout=10e-6)
+
+
+def test_too_few_periods_fails():
+    waves = case("steady_625k.txt")
+    short = {name: values[waves["time"] < 5e-6] for name, values in waves.items()}
+    with pytest.raises(MeasureError, match="whole periods"):
+        converter.converter_figures(short, cout=10e-6)
+
+
+# errors are absolute, both signs
+@pytest.mark.parametrize("frequency", [0.8e6, 1.2e6])
+def test_frequency_error_both_signs(frequency):
+    assert converter.error_pct(frequency, 1e6) == pytest.approx(20.0)
+    assert converter.error_pct(frequency, 1e6) > 2
+
+
+@pytest.mark.parametrize("vpos", [2.425, 2.575])
+def test_vpos_error_both_signs(vpos):
+    assert converter.error_pct(vpos, 2.5) == pytest.approx(3.0)
+
+
+# ripple picks the extremes whichever comes first
+@pytest.mark.parametrize("order", [(1, -1), (-1, 1)])
+def test_ripple_takes_both_extremes(order):
+    time = np.linspace(0, 10e-6, 1001)
+    vpos = np.full_like(time, 2.5)
+    vpos[300] += order[0] * 3e-3
+    vpos[700] += order[1] * 1e-3
+    assert converter.ripple(time, vpos, [0.0, 10e-6]) == pytest.approx(4e-3)
+
+
+# the logic bench counts
+@pytest.mark.parametrize("names", [("slow", "fast"), ("fast", "slow")])
+def test_window_rates_keep_their_windows(names):
+    waves = case("dcm_ringing.txt")
+    windows = [(names[0], 0.0, 20e-6), (names[1], 20e-6, 40e-6)]
+    figures = logic.window_rates(waves, windows)
+    for name in names:
+        assert figures[f"{name}_khz"] == pytest.approx(300.0, rel=0.01)
+
+
+def test_set_misses_counts_unanswered_sets():
+    time = np.linspace(0, 4e-6, 4001)
+    vdd = np.full_like(time, 1.8)
+    sets = np.where((np.mod(time, 1e-6) > 0.1e-6) & (np.mod(time, 1e-6) < 0.102e-6), 1.8, 0.0)
+    on = np.where((np.mod(time, 1e-6) > 0.101e-6) & (np.mod(time, 1e-6) < 0.4e-6) & (time < 2e-6), 1.8, 0.0)
+    waves = {"time": time, "vdd": vdd, "set": sets, "on": on}
+    assert logic.set_misses(waves) == (4, 2)
+
+
+# missing and garbled inputs
+def test_missing_file_fails():
+    with pytest.raises(WaveError, match="no such waveform file"):
+        read_wrdata(os.path.join(CASES, "absent.txt"))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(WaveError, match="not a number"):
+        read_wrdata(os.path.join(CASES, "garbled.txt"))
+
+
+def test_missing_vector_fails():
+    with pytest.raises(WaveError, match="no vector ibat"):
+        read_wrdata(os.path.join(CASES, "dcm_ringing.txt"), ("time", "ibat"))
+
+
+def test_command_line_fails_on_missing_file(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "measure", "--waves", str(tmp_path / "none.txt"), "converter"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no such waveform file" in result.stderr
+
+
+def test_command_line_prints_figures():
+    result = subprocess.run(
+        [sys.executable, "-m", "measure", "--waves", os.path.join(CASES, "steady_625k.txt"),
+         "converter", "--only", "fsw_khz,ripple_mv"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0
+    lines = result.stdout.split("\n")
+    assert lines[0].startswith("fsw_khz = 625")
+    assert lines[1].startswith("ripple_mv = 4")

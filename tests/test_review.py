@@ -1,0 +1,124 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, ROOT)
+
+from measure import review  # noqa: E402
+from measure.converter import MeasureError  # noqa: E402
+from measure.waves import WaveError, read_wrdata  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name, bench):
+    needed, _ = review.BENCHES[bench]
+    return read_wrdata(os.path.join(CASES, name), needed)
+
+
+# load step
+def test_step_decaying_ring():
+    figures = review.step_figures(case("review_step_decay.txt", "step"))
+    assert figures["step_us"] == pytest.approx(10.05, abs=0.01)
+    assert figures["vpos_before_v"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["undershoot_mv"] == pytest.approx(30.0, abs=1.0)
+    assert figures["ring_first_mv"] == pytest.approx(38.0, abs=1.5)
+    assert figures["ring_ratio"] == pytest.approx(0.9 ** 20, abs=0.01)
+    assert figures["final_crossings"] == 28
+    assert figures["final_error_pct"] == pytest.approx(0.408, abs=0.01)
+    assert figures["fsw_after_khz"] == pytest.approx(500.0, rel=1e-3)
+
+
+def test_step_sustained_ring_does_not_decay():
+    figures = review.step_figures(case("review_step_sustained.txt", "step"))
+    assert figures["ring_ratio"] == pytest.approx(1.0, abs=0.03)
+    assert figures["undershoot_mv"] == pytest.approx(30.0, abs=1.0)
+
+
+def test_step_needs_a_step():
+    waves = case("review_step_decay.txt", "step")
+    waves["iload"] = waves["iload"] * 0 + 5e-3
+    with pytest.raises(MeasureError, match="no load step"):
+        review.step_figures(waves)
+
+
+def test_crossings_ignore_the_band():
+    assert review.level_crossings([1.0, -1.0, 1.0, 0.1e-3, -0.1e-3, 1.0], 0.0) == 2
+    assert review.level_crossings([3e-3, 2e-3, 1e-3, 0.5e-3], 0.0) == 0
+
+
+# DCM boundary
+def test_dcm_figures():
+    figures = review.ccm_figures(case("review_dcm.txt", "ccm"), vbat=3.3)
+    assert figures["il_at_set_ma"] == pytest.approx(2.0, abs=0.05)
+    assert figures["il_peak_ma"] == pytest.approx(102.0, abs=0.1)
+    assert figures["peak_spread_pct"] == pytest.approx(100 * 4 / 102, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["fsw_khz"] == pytest.approx(1000.0, rel=1e-3)
+    assert figures["vbat_v"] == pytest.approx(3.3)
+
+
+def test_ccm_current_at_set_is_seen():
+    figures = review.ccm_figures(case("review_ccm.txt", "ccm"))
+    assert figures["il_at_set_ma"] == pytest.approx(40.0, abs=0.1)
+
+
+def test_ccm_wrong_battery_fails():
+    with pytest.raises(MeasureError, match="VBAT"):
+        review.ccm_figures(case("review_dcm.txt", "ccm"), vbat=3.6)
+
+
+# skip, power-up and enable
+def test_skip_figures():
+    figures = review.skip_figures(case("review_skip.txt", "skip"))
+    assert figures["max_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["pulses"] == 7
+
+
+def test_powerup_figures():
+    figures = review.powerup_figures(case("review_powerup.txt", "powerup"))
+    assert figures["il_peak_ma"] == pytest.approx(250.0, abs=0.5)
+    assert figures["overshoot_pct"] == pytest.approx(2.4, abs=0.01)
+    assert figures["max_error_pct"] == pytest.approx(2.4, abs=0.01)
+    assert figures["first_pulse_us"] == pytest.approx(12.0, abs=0.01)
+    assert figures["pulses"] == 11
+    assert figures["idle_pulses"] == 1
+
+
+def test_enable_counts_after_release_only():
+    figures = review.enable_figures(case("review_enable.txt", "enable"))
+    assert figures["release_us"] == pytest.approx(50.0, abs=0.01)
+    assert figures["max_error_pct"] == pytest.approx(1.2, abs=0.01)
+    assert figures["first_pulse_us"] == pytest.approx(2.5, abs=0.01)
+    assert figures["pulses_while_disabled"] == 0
+
+
+# bad input
+def test_truncated_file_fails():
+    with pytest.raises(WaveError, match="columns"):
+        case("review_truncated.txt", "powerup")
+
+
+def test_missing_vector_fails():
+    with pytest.raises(WaveError, match="no vector il"):
+        case("review_skip.txt", "powerup")
+
+
+def run_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "measure.review", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_prints_figures():
+    result = run_command("skip", "--waves", os.path.join(CASES, "review_skip.txt"))
+    assert result.returncode == 0
+    assert "pulses = 7" in result.stdout
+
+
+def test_command_missing_file_fails():
+    result = run_command("step", "--waves", os.path.join(CASES, "no_such_file.txt"))
+    assert result.returncode == 1
+    assert "no such waveform file" in result.stderr
