@@ -44,11 +44,15 @@ XC1 nr FB sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 XC2 VE FB sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * Clamp and park levels
+* filter VC0 against its switching steps, 1 us
+XRF VC0 vc0_filt VSS sky130_fd_pr__res_high_po w=0.35 l=219
+XCF vc0_filt VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * VC0 is read by a gate only, so a non-inverting stage rebuilds it across a
 * 1.26 Mohm divider. H = 3.15 VC0 and P = 1.45 VC0 then follow VC0 by ratio
 * instead of depending on the bias current. 2 uA tail, 1 pF Miller capacitor.
 XMGT gt pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGA go VC0 gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGA go vc0_filt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGB gc lt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGC gc gc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGD go gc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,7 +69,7 @@ XR5 lt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=409.9
 * MLA, so the clamp leaks nothing into n1 once VE is 0.1 V above VC0.
 XMLT ls pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMLA lc VE ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMLB VSS VC0 ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMLB VSS vc0_filt ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9

@@ -13,9 +13,15 @@ XPR pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 XPE ve_up pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT vt_up pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* filter VC0 at the input
+* VC0 steps by tens of mV for about 40 ns at each switch edge, which would move VT
+* with it. A 1 us low-pass keeps VT on the average level; the gate draws no current.
+XRF VC0 vc0_filt VSS sky130_fd_pr__res_high_po w=0.35 l=219
+XCF vc0_filt VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
 * matched level shifters for VE and VC0
 XFE VSS VE ve_up ve_up sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XFT VSS VC0 vc0_up vc0_up sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFT VSS vc0_filt vc0_up vc0_up sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * threshold offset, VT = VC0 + 1 uA x 90 kohm
 * Trim VT with this resistor alone.

@@ -119,9 +119,39 @@ Instance read as the wrong subcircuit
    instance of the blank cell. The net is named blanking.
 
 Selector flops set without a clock edge
-   In the converter the VCO flop sometimes set on the falling CKV edge, after a
+   In the converter the VCO flop sometimes set near a falling CKV edge after a
    clear while CKV was high, and at ff_hot the logic bench lost or gained
-   pulses. A run with a 0.5 ns step limit showed none of it, so the flops were
-   right and the integration was not. Gear integration with trtol = 1 and a
-   5 ns step limit gives the same edges as the 0.5 ns run. The benches that
-   carry the logic use these settings.
+   pulses. Neither a tighter reltol nor the kit's plain cell netlists removed
+   it, and arming each flop only after its clock had been low did not either,
+   so that change was taken out. The extra sets made the 20 mA frequency jump
+   between the VCO and CLK rates and VPOS wander by about 2 mV. With a 1 ns
+   step limit the same converter run is regular (every set on a CKV edge,
+   1.44 us periods at 20 mA), so the cause is the integration of the
+   extracted flops, not the logic. The converter benches use Gear
+   integration, trtol = 1 and a 1 ns step limit; the logic bench, whose
+   clocks come from the bench, is exact at every corner with a 5 ns limit.
+   The selector clear is held through the blanking time, so that a clear can
+   never be shorter than the response of the flop that caused the set.
+
+VC0 steps moved the VCO threshold
+   VC0 steps by tens of mV for about 40 ns at each switch edge, and the VCO and
+   the EA clamps read it directly, so VT moved with every edge. Each of them
+   now reads VC0 through a 1 us low-pass (220 kohm res_high_po and a 5 pF MIM
+   capacitor), which draws no DC current from VC0.
+
+Start-up sag in the converter benches
+   The first set waits for the first VCO edge, up to 3 us after enable, and the
+   load drains the output meanwhile, so VPOS started 3 to 7 mV low and the
+   loop's slow tail was still visible 40 us later. VPOS is now precharged
+   above its code by the charge the load takes before the first set.
+
+Phase margin wrapped in ea_loop
+   The bench folded the margin into 0 to 360 degrees, so an amplifier with
+   -31 degrees of margin printed 329 degrees and passed. The planted Miller
+   capacitor fault showed it. The phase is now referred to its low-frequency
+   value and the margin is not folded.
+
+Comparator bench left behind by the new Rs
+   The comparator bench injected 0.37 mA/us into Rs, sized for 1.5 kohm, so
+   with 1.0 kohm VC never reached VE = 0.65 V and the measure failed. The
+   injected ramp is now 0.56 mA/us, still 0.56 V/us at VC.
