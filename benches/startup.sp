@@ -19,7 +19,7 @@ Xd2 ib_ramp ib_ramp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 Xd3 ib_blank ib_blank 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xd5 ib_zcd ib_zcd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Stand in for the VCO input until the integrator adds the VCO itself
+* Stand in for the VCO input
 Xd4 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Load bias_ok with a logic input and wire

@@ -136,8 +136,20 @@ Selector flops set without a clock edge
 VC0 steps moved the VCO threshold
    VC0 steps by tens of mV for about 40 ns at each switch edge, and the VCO and
    the EA clamps read it directly, so VT moved with every edge. Each of them
-   now reads VC0 through a 1 us low-pass (220 kohm res_high_po and a 5 pF MIM
+   now reads VC0 through a 1 us low-pass (about 200 kohm of res_high_po and a 5 pF MIM
    capacitor), which draws no DC current from VC0.
+
+Latch preset would not hold at power-up
+   An initial condition on the latch output at VDD level, with VDD at 0, fell
+   to about 0.4 V and floated, so the preset depended on leakage. The
+   power-up bench presets the latch through a switch from the VDD pin that
+   opens 3 us into the ramp.
+
+VE jumps at the start of a run
+   When VE is precharged at or below the park level, the first nanoseconds
+   of the run drive it up to between 0.6 and 1.5 V before it parks near
+   0.29 V within about 1 us. Precharges of 0.36 to 0.52 V do not jump. This
+   is open.
 
 Start-up sag in the converter benches
    The first set waits for the first VCO edge, up to 3 us after enable, and the

@@ -5,8 +5,10 @@ The plan was reviewed before design by reading it against the specification.
 Each finding below has its failing case, its severity, the fix taken into the
 design, and the test or run that covers it with its latest result. Results are
 from schematic simulations at the typical corner (tt: 1.8 V, 25 C, VBAT 3.6 V)
-unless a corner is named. The runs named as make targets are recorded here by
-hand from their printed figures.
+unless a corner is named. The runs named as make targets are recorded here
+from their printed figures. The review runs (make review) were made with a 5 ns
+step limit and before the VC0 filters went into the VCO and the EA, so they
+carry the extra selector sets described in the design notes.
 
 First review (R1 to R11)
 ------------------------
@@ -42,16 +44,23 @@ First review (R1 to R11)
      - serious
      - Zero at a quarter of the lowest crossover, pole at four times the
        highest, R2 1.5 Mohm and C1 50 pF in the EA network.
-     - make review-steps (load steps 5 to 6, 20 to 22 and 35 to 40 mA).
-       RESULT_R3. The model sweep of the loop margin is not built yet
-       (row loop_pm pending).
+     - make review (review_step5, review_step20, review_step35).
+       Undershoot 5.8, 4.0 and 2.3 mV. The ring-down ratio (last third
+       against first third after the step) is 1.25, 0.73 and 0.23: the 35 mA
+       step decays, the 20 mA step rings near 90 kHz and decays only slowly,
+       and after the 5 mA step VPOS is still sagging at the end of the run.
+       Open. The model sweep of the loop margin is not built yet (row loop_pm
+       pending).
    * - R4
      - At codes 6 and 7 from 3.3 V and 50 mA the conduction time passes the
        1 us period, so the converter would enter CCM and double its period.
      - serious
      - A set waits for the zero crossing (or two CLK edges), so the converter
        never enters CCM.
-     - make review-ccm (codes 6 and 7, VBAT 3.3 V, 50 mA). RESULT_R4.
+     - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA). Code 6: inductor current at each
+       set 0.01 mA, peak spread 0.5 %, ripple 2.0 mV, 1000 kHz. Code 7:
+       0.75 mA, 1.5 %, 3.95 mV, and the guard lowers the frequency to 904 kHz.
+       Met.
    * - R5
      - A ramp sized for a resistive load leaves the plant pole in the right
        half plane with a current-source load at VBAT 3.8 V and code 7.
@@ -67,7 +76,12 @@ First review (R1 to R11)
      - The set is gated by the unblanked comparator, so no pulse issues while
        VE is below VC0.
      - Row logic_skip (bench logic_set, all corners): 0 pulses, met.
-       make review-skip (FORCE_PWM at 0 and 0.5 mA, 150 us). RESULT_R6.
+       make review (review_skip, FORCE_PWM at 0 and 0.5 mA, 150 us): largest
+       VPOS error 1.9 % and 1.7 %, within 3 %, but every CLK edge gave a
+       pulse (150 of 150). VE falls by only 0.15 mV/us and is still 57 mV
+       above VC0 at the end, so no pulse was skipped and VPOS is still rising.
+       It would pass 3 % at roughly 250 to 300 us (a 300 us run was not
+       finished). Open.
    * - R7
      - At power-up the latch and flops can come up set and the shifters
        undefined; with EN low the EA winds to a rail.
@@ -75,8 +89,13 @@ First review (R1 to R11)
      - EN AND bias_ok holds the latch reset, the flops cleared, the VCO stopped
        and both gates off; VE is parked at the VCO threshold; the shifters
        default to off without VDD.
-     - make review-powerup (VDD ramp with the latch preset, FORCE_PWM 0 and 1;
-       EN low for 50 us then released at 5 mA). RESULT_R7.
+     - make review (review_powerup with the latch preset, FORCE_PWM 0 and
+       1; review_enable, EN low for 50 us then released at 5 mA). Peak
+       inductor current 148 mA (clamp about 300 mA). VPOS overshoot 2.40 %
+       with FORCE_PWM low and 2.94 % with it high, within 3 % by 0.06 %,
+       because VE runs from the park level to 0.55 V within 1 us of bias_ok.
+       After EN is released the largest VPOS error is 1.1 %. Met, with the
+       FORCE_PWM margin open.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
@@ -106,7 +125,9 @@ First review (R1 to R11)
      - serious
      - Only measured nodes are saved, the output and the EA are precharged,
        and each bench has its minutes.
-     - The cost table in the simulation cost document. RESULT_R11.
+     - The cost table in the simulation cost document. A converter
+       transient takes 6 to 11 CPU minutes and the whole CI 65 minutes on 8
+       cores, so both miss their aims (2 minutes and 30 minutes). Open.
 
 Second review (C1 to C3)
 ------------------------
@@ -133,8 +154,11 @@ Second review (C1 to C3)
      - At code 0, VBAT 4.2 V and 50 mA the turn-off delay lowers VE - VC0 to
        about 0.24 V, where the VCO runs below 1 MHz and sets the frequency.
      - serious
-     - RESULT_C2_FIX
-     - make review-code0 (code 0, VBAT 4.2 V, 50 mA). RESULT_C2.
+     - The VCO law is sized so that at tt it passes 1 MHz by VE - VC0
+       = 0.26 V; the turn-off delay is part of the run, not of a budget.
+     - make review (review_code0, code 0, VBAT 4.2 V, 50 mA). VE settles at 0.484 V (VE - VC0 about
+       0.28 V) and the converter runs at 1000 kHz, so the case does not occur
+       at tt. ss_cold, where the VCO folds back, is open.
    * - C3
      - A 60 us run that starts at the target can pass on the precharged
        capacitor while the output collapses, and a slow loop tail can hide a

@@ -2,11 +2,12 @@ Simulation cost
 ===============
 
 Every bench runs one ngspice process on one thread. A converter transient
-costs about 8 to 11 CPU seconds per simulated microsecond at tt, because the
-benches that carry the standard-cell logic need Gear integration with
-trtol = 1 and a 5 ns step limit (see the design notes). The table gives the
-runs that one whole ``signoff run`` makes, and the CPU time of one run at tt as
-measured by ``signoff sim`` on an 8-core machine with other runs beside it.
+costs about 10 to 16 CPU seconds per simulated microsecond, because the
+converter benches need Gear integration with trtol = 1 and a 1 ns step limit
+for the standard-cell flops (see the design notes). The table gives the
+runs that one whole ``signoff run`` makes and the mean time of one run in the
+whole run made at the end of the last change, on 8 cores with eight runs at a
+time (one thread each, so wall time is close to CPU time).
 
 .. list-table::
    :header-rows: 1
@@ -14,31 +15,31 @@ measured by ``signoff sim`` on an 8-core machine with other runs beside it.
    * - Bench
      - Simulated time
      - Runs in a whole CI
-     - CPU minutes a run (tt)
+     - Minutes a run (mean over its runs)
    * - vpos
      - 40 us
      - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - COST_VPOS
+     - 11.1 (the first eight ran beside other work and took up to 21.5)
    * - load50
      - 30 us
      - 3
-     - 5.5
+     - 6.9
    * - load5
      - 50 us
      - 11 (3 corners, 8 mismatch samples)
-     - 3.4
+     - 6.1
    * - load5_forced
      - 30 us
      - 3
-     - COST_FORCED
+     - 8.1
    * - quiescent
      - 30 us, no switching
      - 1
-     - 0.5
+     - 0.6
    * - logic_set
      - 56 us of logic alone
      - 3
-     - 0.8 (2.4 under full load)
+     - 1.1
    * - ea_loop, startup, ladder_ratio, sense_loop, comparator, ramp_slope,
        blanking, vco_law, zcd_trip, driver_dead, power_ron
      - AC, DC or under 2 us
@@ -49,11 +50,12 @@ measured by ``signoff sim`` on an 8-core machine with other runs beside it.
      - 3
      - under 0.05
 
-The converter runs add to about COST_TOTAL CPU minutes. The whole CI run took
-CI_WALL minutes of wall time on 8 cores (the run at the end of this change).
+The converter runs add to about 470 CPU minutes. The whole sign-off took 64
+minutes of wall time on 8 cores, and the whole of .ci/run 65 minutes.
 Each converter transient misses the aim of 2 CPU minutes, and CI misses the aim
 of 30 minutes. The cost is set by the logic's step limit and by the loop's slow
 settling, which needs runs of 30 to 50 us.
 
-The review benches (``make review``) and the sweeps (``make sweep``) are not
-part of CI. Their cost is given with their results in the design review.
+The review benches (``make review``) are not part of CI. At tt they took 3.5
+to 9 CPU minutes each, and the two 150 us FORCE_PWM runs 23 minutes each. The
+sweep (``make sweep``, 40 runs) has not been run.

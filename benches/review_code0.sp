@@ -1,0 +1,12 @@
+akispwm at 50 mA, code 0, for the lowest VE at heavy load
+.param code = 0
+.param iload = 50m
+.param force = 0
+.param en_start = 0
+.param en_time = 1n
+.param tstop = 30u
+* VE at the 50 mA working point
+.param ve0 = 0.47
+.include benches/board.inc
+.include benches/steady.inc
+.end
