@@ -73,7 +73,8 @@ spreset vdd_pin xdut.xlogic.q preset_ctl 0 preset_switch
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code}
 .option method=gear trtol=1
-.tran 5n {tstop}
+* The step limit keeps ngspice from setting the standard-cell flops without a clock edge.
+.tran 1n {tstop}
 
 * il is the inductor's terminal current, core-loss resistor included
 .control

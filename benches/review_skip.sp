@@ -11,7 +11,8 @@ akispwm with FORCE_PWM at light load
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
 .option method=gear trtol=1
-.tran 5n {tstop}
+* The step limit keeps ngspice from setting the standard-cell flops without a clock edge.
+.tran 1n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin vnom
 run

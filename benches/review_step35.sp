@@ -16,7 +16,8 @@ istep load_node 0 pwl(0 0 {tstep} 0 {tstep + 1u} {iload_high - iload})
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
 .option method=gear trtol=1
-.tran 5n {tstop}
+* The step limit keeps ngspice from setting the standard-cell flops without a clock edge.
+.tran 1n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin viload#branch vnom
 run

@@ -6,9 +6,10 @@ Each finding below has its failing case, its severity, the fix taken into the
 design, and the test or run that covers it with its latest result. Results are
 from schematic simulations at the typical corner (tt: 1.8 V, 25 C, VBAT 3.6 V)
 unless a corner is named. The runs named as make targets are recorded here
-from their printed figures. The review runs (make review) were made with a 5 ns
-step limit and before the VC0 filters went into the VCO and the EA, so they
-carry the extra selector sets described in the design notes.
+from their printed figures. The review runs use the same integration settings
+as the converter benches (Gear, trtol = 1, 1 ns step limit), except the two
+150 us FORCE_PWM runs, which were made with a 5 ns limit and before the VC0
+filters went into the VCO and the EA, and have not been repeated.
 
 First review (R1 to R11)
 ------------------------
@@ -45,22 +46,22 @@ First review (R1 to R11)
      - Zero at a quarter of the lowest crossover, pole at four times the
        highest, R2 1.5 Mohm and C1 50 pF in the EA network.
      - make review (review_step5, review_step20, review_step35).
-       Undershoot 5.8, 4.0 and 2.3 mV. The ring-down ratio (last third
-       against first third after the step) is 1.25, 0.73 and 0.23: the 35 mA
-       step decays, the 20 mA step rings near 90 kHz and decays only slowly,
-       and after the 5 mA step VPOS is still sagging at the end of the run.
-       Open. The model sweep of the loop margin is not built yet (row loop_pm
-       pending).
+       Undershoot 5.3, 4.2 and 2.3 mV. The ring-down ratio (peak-to-peak of
+       the period means in the last third against the first third after the
+       step) is 0.21, 0.73 and 0.22: the 5 and 35 mA steps ring down, and the
+       20 mA step decays only slowly (1.7 to 1.2 mV) in 40 us. Open for the
+       20 mA step. The model sweep of the loop margin is not built yet (row
+       loop_pm pending).
    * - R4
      - At codes 6 and 7 from 3.3 V and 50 mA the conduction time passes the
        1 us period, so the converter would enter CCM and double its period.
      - serious
      - A set waits for the zero crossing (or two CLK edges), so the converter
        never enters CCM.
-     - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA). Code 6: inductor current at each
-       set 0.01 mA, peak spread 0.5 %, ripple 2.0 mV, 1000 kHz. Code 7:
-       0.75 mA, 1.5 %, 3.95 mV, and the guard lowers the frequency to 904 kHz.
-       Met.
+     - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA). Code 6:
+       inductor current at each set 0.01 mA, peak spread 0.5 %, ripple
+       2.0 mV, 1000 kHz. Code 7: 0.76 mA, 0.7 %, 2.7 mV, and the guard lowers
+       the frequency to 971 kHz. Met.
    * - R5
      - A ramp sized for a resistive load leaves the plant pole in the right
        half plane with a current-source load at VBAT 3.8 V and code 7.
@@ -91,8 +92,8 @@ First review (R1 to R11)
        default to off without VDD.
      - make review (review_powerup with the latch preset, FORCE_PWM 0 and
        1; review_enable, EN low for 50 us then released at 5 mA). Peak
-       inductor current 148 mA (clamp about 300 mA). VPOS overshoot 2.40 %
-       with FORCE_PWM low and 2.94 % with it high, within 3 % by 0.06 %,
+       inductor current 147 mA (clamp about 300 mA). VPOS overshoot 2.31 %
+       with FORCE_PWM low and 2.93 % with it high, within 3 % by 0.07 %,
        because VE runs from the park level to 0.55 V within 1 us of bias_ok.
        After EN is released the largest VPOS error is 1.1 %. Met, with the
        FORCE_PWM margin open.
@@ -156,9 +157,10 @@ Second review (C1 to C3)
      - serious
      - The VCO law is sized so that at tt it passes 1 MHz by VE - VC0
        = 0.26 V; the turn-off delay is part of the run, not of a budget.
-     - make review (review_code0, code 0, VBAT 4.2 V, 50 mA). VE settles at 0.484 V (VE - VC0 about
-       0.28 V) and the converter runs at 1000 kHz, so the case does not occur
-       at tt. ss_cold, where the VCO folds back, is open.
+     - make review (review_code0, code 0, VBAT 4.2 V, 50 mA). VE settles at
+       0.483 V (VE - VC0 about 0.28 V) and the converter runs at 1000 kHz,
+       so the case does not occur at tt. ss_cold, where the VCO folds back,
+       is open.
    * - C3
      - A 60 us run that starts at the target can pass on the precharged
        capacitor while the output collapses, and a slow loop tail can hide a

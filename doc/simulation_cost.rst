@@ -56,6 +56,7 @@ Each converter transient misses the aim of 2 CPU minutes, and CI misses the aim
 of 30 minutes. The cost is set by the logic's step limit and by the loop's slow
 settling, which needs runs of 30 to 50 us.
 
-The review benches (``make review``) are not part of CI. At tt they took 3.5
-to 9 CPU minutes each, and the two 150 us FORCE_PWM runs 23 minutes each. The
+The review benches (``make review``) are not part of CI. At tt, nine of them
+at a time on 8 cores took 8 to 16 minutes each, and the two 150 us FORCE_PWM
+runs (with a 5 ns step limit) 23 minutes each. The
 sweep (``make sweep``, 40 runs) has not been run.
