@@ -10,9 +10,9 @@ all: converter
 
 # run the converter at the typical corner and print its main figures
 converter:
-	$(SIGNOFF) sim $(CONFIG) vpos --corner tt --at dim=5
-	$(SIGNOFF) sim $(CONFIG) load50 --corner tt
-	$(SIGNOFF) sim $(CONFIG) load5 --corner tt
+	$(SIGNOFF) sim $(CONFIG) vpos --corner tt --at dim=5 --samples 0
+	$(SIGNOFF) sim $(CONFIG) load50 --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) load5 --corner tt --samples 0
 
 # the test command: measurement tests, then the whole sign-off of every configuration
 test: pytest signoff
