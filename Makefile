@@ -26,9 +26,7 @@ signoff:
 # converter-level review benches at the typical corner, not part of CI
 REVIEW := benches/review.toml
 review:
-	$(SIGNOFF) sim $(REVIEW) review_step5 --corner tt --samples 0
-	$(SIGNOFF) sim $(REVIEW) review_step20 --corner tt --samples 0
-	$(SIGNOFF) sim $(REVIEW) review_step35 --corner tt --samples 0
+	$(SIGNOFF) sim $(REVIEW) review_step --corner tt --samples 0 --at load_ma=5,20,35
 	$(SIGNOFF) sim $(REVIEW) review_ccm --corner tt --samples 0 --at vbat=3.3 --at dim=6,7
 	$(SIGNOFF) sim $(REVIEW) review_skip --corner tt --samples 0 --at load_ma=0,0.5
 	$(SIGNOFF) sim $(REVIEW) review_powerup --corner tt --samples 0 --at forced=0,1

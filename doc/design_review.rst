@@ -45,7 +45,7 @@ First review (R1 to R11)
      - serious
      - Zero at a quarter of the lowest crossover, pole at four times the
        highest, R2 1.5 Mohm and C1 50 pF in the EA network.
-     - make review (review_step5, review_step20, review_step35).
+     - make review (review_step at load_ma = 5, 20 and 35).
        Undershoot 5.3, 4.2 and 2.3 mV. The ring-down ratio (peak-to-peak of
        the period means in the last third against the first third after the
        step) is 0.21, 0.73 and 0.22: the 5 and 35 mA steps ring down, and the

@@ -1,14 +1,14 @@
-akispwm load step 20 to 22 mA
+akispwm load steps of 5 to 6, 20 to 22 and 35 to 40 mA
 .param code = 5
-.param iload = 20m
-.param iload_high = 22m
+.param iload = {load_ma * 1e-3}
+.param iload_high = {(load_ma == 5 ? 6 : load_ma == 20 ? 22 : 40) * 1e-3}
 .param tstep = 10u
 .param force = 0
 .param en_start = 0
 .param en_time = 50n
 .param tstop = 51u
-* VE at the 20 mA working point
-.param ve0 = 0.40
+* VE at the lower load's working point
+.param ve0 = {load_ma == 5 ? 0.36 : load_ma == 20 ? 0.40 : 0.45}
 .include benches/board.inc
 
 * step on top of the board's load, 1 us edge
