@@ -4,15 +4,31 @@ PYTHON ?= python3
 CONFIG := signoff/akispwm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all converter test pytest signoff cases review sweep clean
+.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck test pytest signoff cases review sweep clean
 
-all: converter
+all:
+	$(MAKE) --no-print-directory -j3 --output-sync=target converter
 
-# run the converter at the typical corner and print its main figures
-converter:
-	$(SIGNOFF) sim $(CONFIG) vpos --corner tt --at dim=5 --samples 0
-	$(SIGNOFF) sim $(CONFIG) load50 --corner tt --samples 0
-	$(SIGNOFF) sim $(CONFIG) load5 --corner tt --samples 0
+# run the converter at the typical corner, three runs side by side, and print their main figures
+converter: converter-vpos converter-load50 converter-load5
+
+converter-vpos converter-load50 converter-load5: converter-%: layout
+	@echo "== $* at tt"
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 $(if $(filter vpos,$*),--at dim=5)
+
+# draw the sense core; the GDS stays in build/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/isense_core.gds
+
+build/layout/isense_core.gds: layout/isense_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/isense_core.tcl
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/isense_core.gds doc/layout.png
+
+# operating point of every leaf cell at every corner, model checks on, not part of CI
+opcheck:
+	scripts/opcheck.sh
 
 # the test command: measurement tests, then the whole sign-off of every configuration
 test: pytest signoff
@@ -20,18 +36,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-# converter-level review benches at the typical corner, not part of CI
+# converter-level review benches at one corner (make review CORNER=ss_cold), not part of CI
 REVIEW := benches/review.toml
+CORNER ?= tt
 review:
-	$(SIGNOFF) sim $(REVIEW) review_step --corner tt --samples 0 --at load_ma=5,20,35
-	$(SIGNOFF) sim $(REVIEW) review_ccm --corner tt --samples 0 --at vbat=3.3 --at dim=6,7
-	$(SIGNOFF) sim $(REVIEW) review_skip --corner tt --samples 0 --at load_ma=0,0.5
-	$(SIGNOFF) sim $(REVIEW) review_powerup --corner tt --samples 0 --at forced=0,1
-	$(SIGNOFF) sim $(REVIEW) review_enable --corner tt --samples 0
-	$(SIGNOFF) sim $(REVIEW) review_code0 --corner tt --samples 0 --at vbat=4.2
+	$(SIGNOFF) sim $(REVIEW) review_step --corner $(CORNER) --samples 0 --at load_ma=5,20,35
+	$(SIGNOFF) sim $(REVIEW) review_ccm --corner $(CORNER) --samples 0 --at vbat=3.3 --at dim=6,7
+	$(SIGNOFF) sim $(REVIEW) review_skip --corner $(CORNER) --samples 0 --at load_ma=0,0.5
+	$(SIGNOFF) sim $(REVIEW) review_powerup --corner $(CORNER) --samples 0 --at forced=0,1
+	$(SIGNOFF) sim $(REVIEW) review_enable --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(REVIEW) review_dim --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(REVIEW) review_code0 --corner $(CORNER) --samples 0 --at vbat=4.2
 
 # efficiency over load and every DIM_P code at the typical corner, not part of CI
 sweep:

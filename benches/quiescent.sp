@@ -11,7 +11,8 @@ vhold hold 0 {1.05 * (2.0 + 0.1 * code)}
 rhold hold vpos 1
 
 .ic v(vpos)={1.05 * (2.0 + 0.1 * code)} v(vcap)={1.05 * (2.0 + 0.1 * code)} v(xdut.ve)=0.19
-.option method=gear trtol=1
+* limit the step for the selector flops, as in the steady-state benches
+.option method=gear
 .tran 20n 30u
 .control
 save vibat#branch vivdd#branch xdut.on

@@ -10,9 +10,9 @@ akispwm at 50 mA near the DCM boundary
 .include benches/board.inc
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-.option method=gear trtol=1
-* The step limit keeps ngspice from setting the standard-cell flops without a clock edge.
-.tran 1n {tstop}
+* limit the step for the selector flops, as in the steady-state benches
+.option method=gear
+.tran 0.5n {tstop}
 
 * il is the inductor's terminal current, core-loss resistor included
 .control

@@ -8,6 +8,7 @@ akispwm at 50 mA, code 0, for the lowest VE at heavy load
 .param tstop = 30u
 * VE at the 50 mA working point
 .param ve0 = 0.47
+.param dvpos = 0
 .include benches/board.inc
 .include benches/steady.inc
 .end

@@ -10,9 +10,9 @@ akispwm with FORCE_PWM at light load
 .include benches/board.inc
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-.option method=gear trtol=1
-* The step limit keeps ngspice from setting the standard-cell flops without a clock edge.
-.tran 1n {tstop}
+* limit the step for the selector flops, as in the steady-state benches
+.option method=gear
+.tran 0.5n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin vnom
 run

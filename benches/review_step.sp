@@ -15,9 +15,9 @@ akispwm load steps of 5 to 6, 20 to 22 and 35 to 40 mA
 istep load_node 0 pwl(0 0 {tstep} 0 {tstep + 1u} {iload_high - iload})
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-.option method=gear trtol=1
-* The step limit keeps ngspice from setting the standard-cell flops without a clock edge.
-.tran 1n {tstop}
+* limit the step for the selector flops, as in the steady-state benches
+.option method=gear
+.tran 0.5n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin viload#branch vnom
 run

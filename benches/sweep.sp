@@ -8,6 +8,7 @@ akispwm efficiency over load and code
 .param tstop = 40u
 * VE near the 20 mA working point; lighter and heavier loads settle from it
 .param ve0 = 0.43
+.param dvpos = 0
 .include benches/board.inc
 .include benches/steady.inc
 .end

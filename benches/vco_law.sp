@@ -23,15 +23,23 @@ XVCO vdd_vco 0 ve vc0 en ckv ib vco
 
 * flip-flop clock pin and wire
 CCKV ckv 0 22f
+XFF ckv 0 vdd 0 0 vdd vdd ff_q sky130_fd_sc_hd__dfrtp_1
 
-.save v(ckv) i(VIQ)
+.save v(vdd) v(ckv) i(VIQ)
 .option method=gear
 
 .control
 * stopped point: count rising edges
 alter vve dc = 0.28
 tran 2n 8u
-let hi = v(ckv) gt 0.9
+meas tran vd find v(vdd) at=1u
+let mid = 0.5 * vd
+let lo = 0.1 * vd
+let top = 0.9 * vd
+set mid = "$&mid"
+set lo = "$&lo"
+set top = "$&top"
+let hi = v(ckv) gt mid
 let n = length(hi)
 let rises = mean(hi[1,n-1] gt hi[0,n-2]) * (n - 1)
 let f_stop = 0
@@ -40,37 +48,45 @@ if rises > 1
 end
 echo "f_stop_khz = $&f_stop"
 
+* slowest running point, with the CKV edges
 alter vve dc = 0.38
-tran 2n 12u
-meas tran ta when v(ckv)=0.9 rise=2
-meas tran tb when v(ckv)=0.9 rise=3
+tran 0.2n 16u
+meas tran ta when v(ckv)=$mid rise=2
+meas tran tb when v(ckv)=$mid rise=3
 let f180 = 1e-3 / (tb - ta)
+meas tran rise_lo when v(ckv)=$lo rise=2
+meas tran rise_hi when v(ckv)=$top rise=2
+meas tran fall_hi when v(ckv)=$top fall=2
+meas tran fall_lo when v(ckv)=$lo fall=2
+let ckv_rise_ns = (rise_hi - rise_lo) * 1e9
+let ckv_fall_ns = (fall_lo - fall_hi) * 1e9
+let ckv_edge_ns = max(ckv_rise_ns, ckv_fall_ns)
 echo "f180_khz = $&f180"
+echo "ckv_rise_ns = $&ckv_rise_ns"
+echo "ckv_fall_ns = $&ckv_fall_ns"
+echo "ckv_edge_ns = $&ckv_edge_ns"
 
 alter vve dc = 0.43
-tran 1n 6u
-meas tran ta when v(ckv)=0.9 rise=2
-meas tran tb when v(ckv)=0.9 rise=4
+tran 1n 9u
+meas tran ta when v(ckv)=$mid rise=2
+meas tran tb when v(ckv)=$mid rise=4
 let f230 = 2e-3 / (tb - ta)
 echo "f230_khz = $&f230"
 
 alter vve dc = 0.46
 tran 1n 6u
-meas tran ta when v(ckv)=0.9 rise=2
-meas tran tb when v(ckv)=0.9 rise=5
+meas tran ta when v(ckv)=$mid rise=2
+meas tran tb when v(ckv)=$mid rise=5
 let f260 = 3e-3 / (tb - ta)
-meas tran iq avg i(VIQ) from=ta to=tb
+meas tran iq avg i(VIQ) from=$&ta to=$&tb
 let iq_ua = abs(iq) * 1e6
-meas tran edge_r trig v(ckv) val=0.18 rise=3 targ v(ckv) val=1.62 rise=3
-let edge_ns = edge_r * 1e9
 echo "f260_khz = $&f260"
 echo "iq_ua = $&iq_ua"
-echo "edge_ns = $&edge_ns"
 
 alter vve dc = 0.50
 tran 1n 5u
-meas tran ta when v(ckv)=0.9 rise=2
-meas tran tb when v(ckv)=0.9 rise=6
+meas tran ta when v(ckv)=$mid rise=2
+meas tran tb when v(ckv)=$mid rise=6
 let f300 = 4e-3 / (tb - ta)
 echo "f300_khz = $&f300"
 .endc

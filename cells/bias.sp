@@ -1,4 +1,4 @@
-bias constant-gm reference
+* constant-gm reference
 
 .subckt bias VDD VSS ib_ea ib_sense ib_ramp ib_blank ib_vco ib_zcd bias_ok
 
@@ -12,10 +12,15 @@ XMP1 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=1
 XMP2 nb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Start-up
-* Two 0.42/20 pull-ups in series hold st high until nb rises, then draw
-* about 0.2 uA against MS3.
-XMS1 su VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 st VSS su VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Six 0.42/6.7 pull-ups in series hold st high until nb rises, then draw
+* about 0.2 uA against MS3. A single 0.42/20 would sit in a model bin whose
+* Pclm turns negative at ss_cold.
+XMS1A su_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1B su_2 VSS su_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1C su VSS su_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2A st_1 VSS su VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2B st_2 VSS st_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2C st VSS st_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS3 st nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS4 pb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,4 +1,4 @@
-ea error amplifier
+* error amplifier
 
 .subckt ea VDD VSS VREF FB VE VC0 PARK IB
 
@@ -38,9 +38,9 @@ XCC n1 nz sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XRZ nz VE VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 
 * Type-II network
-* R2 1.5 Mohm with C1 50 pF puts the zero at 2.1 kHz, C2 0.5 pF the pole at 210 kHz.
+* R2 1.5 Mohm with C1 25 pF puts the zero at 4.2 kHz, C2 0.5 pF the pole at 210 kHz.
 XR2 VE nr VSS sky130_fd_pr__res_high_po w=0.35 l=1540
-XC1 nr FB sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+XC1 nr FB sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 XC2 VE FB sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * Clamp and park levels

@@ -1,4 +1,4 @@
-fb_ladder feedback divider and tap mux
+* feedback divider and tap mux
 
 .subckt fb_ladder VPOS VSS VDD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 FB
 

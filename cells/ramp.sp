@@ -22,8 +22,14 @@ XPL1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XPL2 G D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source the Rr current into VC
-* VC gains (0.5 V/us)(Rs/Rr) = 0.21 V/us with Rr of the same poly as Rs. XM1 is wide for a low vsg at the end of a long on-time.
-XRR VDD S VSS sky130_fd_pr__res_high_po w=1 l=6.3
+* VC gains (0.5 V/us)(Rs/Rr) = 0.21 V/us. XM1 is wide for a low vsg at the end of a long on-time.
+* Rr is 1.2 units of the strip that Rs is drawn from (three in series beside two in
+* series, 2.45 kohm), so both carry the same share of contact head over temperature.
+XRR1 VDD S1 VSS sky130_fd_pr__res_high_po_1p41 l=7.76
+XRR2 S1 S2 VSS sky130_fd_pr__res_high_po_1p41 l=7.76
+XRR3 S2 S VSS sky130_fd_pr__res_high_po_1p41 l=7.76
+XRR4 VDD S3 VSS sky130_fd_pr__res_high_po_1p41 l=7.76
+XRR5 S3 S VSS sky130_fd_pr__res_high_po_1p41 l=7.76
 XM1 VC G S VDD sky130_fd_pr__pfet_01v8_lvt w=240 nf=24 l=0.35 ad=34.8 as=37.7 pd=246.96 ps=267.54
 
 * clear while ON is low

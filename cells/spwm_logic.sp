@@ -8,13 +8,20 @@ xparkbuf disable VSS VSS VDD VDD PARK sky130_fd_sc_hd__buf_2
 xenint disable VSS VSS VDD VDD en_int sky130_fd_sc_hd__inv_1
 xvcoen en_int VSS VSS VDD VDD VCO_EN sky130_fd_sc_hd__buf_1
 
-* clear the selector while parked, at each set and through the blanking time
-* A clear of a gate delay or two can end while the flop that caused the set is
-* still latching its clock edge, so the clear is held until blanking ends.
-xqdelay q VSS VSS VDD VDD q_delayed sky130_fd_sc_hd__dlygate4sd3_1
+* clear the selector while parked, after each set and through the blanking time
+* The clear starts from the latch output, not from set itself. Cleared by set,
+* the flop that caused the set fell back before its output had finished
+* rising, and set was a runt that the latch could miss. Blanking holds the
+* clear until the flops have settled.
+* Four buffers stand in for the kit's delay gate, whose hvt PMOS falls outside
+* its model bin at ss_cold.
+xqdelay1 q VSS VSS VDD VDD q_delay1 sky130_fd_sc_hd__buf_1
+xqdelay2 q_delay1 VSS VSS VDD VDD q_delay2 sky130_fd_sc_hd__buf_1
+xqdelay3 q_delay2 VSS VSS VDD VDD q_delay3 sky130_fd_sc_hd__buf_1
+xqdelay4 q_delay3 VSS VSS VDD VDD q_delayed sky130_fd_sc_hd__buf_1
 xqedge q_delayed q VSS VSS VDD VDD q_edge sky130_fd_sc_hd__and2b_1
-xclr set q_edge BLANK disable VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor4_1
-xsetn set q_edge BLANK VSS VSS VDD VDD set_b sky130_fd_sc_hd__nor3_1
+xclr q_edge BLANK disable VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor3_1
+xsetn q_edge BLANK VSS VSS VDD VDD set_b sky130_fd_sc_hd__nor2_1
 
 * selector flip-flops, D tied high
 xffclk CLK VDD clear_b VSS VSS VDD VDD q_clk sky130_fd_sc_hd__dfrtp_1

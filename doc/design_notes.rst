@@ -13,7 +13,10 @@ Bias core did not fit in 1.62 V
 
 Start-up device rejected by the models
    A 0.42/40 um pull-up was outside the pfet_01v8 length bins (at most 20 um).
-   Two 0.42/20 um devices in series replace it.
+   Two 0.42/20 um devices in series replaced it, but at ss_cold that size
+   has a negative Pclm, a fatal BSIM4 error that ng_nomodcheck hid. Six
+   0.42/6.7 um devices in series replace them. pfet_01v8 at 0.55 to 1 um wide
+   hits the same error from L = 6 um at ss_cold.
 
 bias_ok rose before VDD reached 90 % at ff_hot
    The 1 pF delay capacitor charged too fast from the larger ff_hot current.
@@ -41,6 +44,13 @@ PARK release kicked VE by 50 mV
    The park now steers the pair drains and leaves the tail running, so the step
    is under 3 mV.
 
+Slow loop tail kept runs from settling
+   R2 1.5 Mohm and C1 50 pF put the compensation zero at 2.1 kHz, and the
+   closed loop kept a root near it with a time constant of 63 to 70 us, so a
+   VE precharge had to be within about 10 mV for a run to settle. C1 is now
+   25 pF (zero at 4.2 kHz, R2 C1 = 38 us), and each converter deck precharges
+   VE and VPOS for its corner from a settled run of the same deck.
+
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
 
@@ -59,6 +69,22 @@ Cascoded sense pair out of headroom at ss_cold
 Sense amplifier slow to recover at turn-on
    With the pair bodies tied to their sources, and with a bootstrap capacitor
    from SW, settling grew to 100 ns. Both were reverted.
+
+Comparator offset of 6.5 mV sigma
+   The 8/0.5 lvt input pair spread the trip error at VE = 0.45 V over 0.7 to
+   20.5 mV. The pair is now 32 um2 and the load 16 um2 a side, with the tail
+   raised to 20 uA to keep the delay, and sigma is 3.4 mV.
+
+Rs was mostly contact head
+   Rs (res_high_po w = 1, l = 1.97) was about 300 ohm of head and 720 ohm of
+   body, and the head has no temperature coefficient in the model, so the
+   sense gain and the ramp drifted apart over temperature. Rs is two units and
+   Rr five units of one strip (w = 1.41, l = 7.76), drawn the same way.
+
+Dummies inside the sense pair slowed the loop
+   Dummy fingers inside each island of XA1 and XA2 hung gate capacitance on
+   D and N2 and cut the sense loop crossover from 27 to 11 MHz. The dummies
+   are whole islands at the ends of the pair.
 
 Ramp slope spread of -39 % / +41 % over corners
    The ramp mirror mixed 0.9 and 4 um widths and the output device ran with a
@@ -96,6 +122,26 @@ ZCD tripped 11 mA late
    The second stage shared the reference clamp source, so its current lifted
    the reference by 5 mV. Its source now goes to VSS.
 
+ZCD offset three times its budget
+   Eight mismatch samples at tt spread -19.7 to +8.1 mA against 10 mA, set by
+   the 2 um2 common-gate pair and the 4 um2 loads. The pair is now 80 um2 a
+   side at L = 2 um with cascodes, the loads 80 um2 at L = 4 um, and eight
+   samples read -3.5 to +5.6 mA at tt.
+
+ZCD trip moved with temperature
+   The early trip came only from the ratio of the load currents, which scales
+   with temperature, so it moved 8 to 10 mA from ss_cold to ff_hot. A 6 mV
+   poly resistor in series with the sense clamp gives most of it now, and the
+   spread is about 2.5 mA.
+
+ZCD devices overstressed while SW is below ground
+   At ff_hot SW reaches -1.36 V in the dead time, and XPB saw 2.66 V. Low-Vt
+   diodes hold sw_c near -0.45 V, the loads are cascoded in their own wells,
+   a native device takes the step below the pair, and small MIM capacitors
+   filter the clamp nodes. The largest voltage on a 1.8 V device in
+   zcd_trip is 1.83 V at tt and 1.93 V at ss_cold. At ff_hot it is 2.02 V
+   because the rail itself is 1.98 V.
+
 VCO law too flat
    With PMOS-only starving the next stage switched near an NMOS threshold that
    falls with the current. Starving both sides and a wider input device fixed
@@ -103,12 +149,32 @@ VCO law too flat
    ring capacitors.
 
 VCO folds back at ss_cold
-   Above VE - VC0 of about 0.2 V the level shifters and the replica move apart
-   at -40 C and the input device enters triode, so the frequency drops. This is
-   open.
+   Above VE - VC0 of about 0.2 V the standard-Vt starving diode needed about
+   1.25 V of Vsg at -40 C, which left the input device 14 mV of VDS, so the
+   frequency dropped. The diode, its mirror and the five starving devices are
+   pfet_01v8_lvt at L = 4 um, and the input device now has about 0.14 V.
+
+VCO replica loop oscillated
+   With the larger matched devices the replica follower (XMREP, XMF) rang
+   while the ring ran, src swung 0.07 to 0.47 V and the law lost about a third
+   of its current. A 0.5 pF capacitor on rep_d (XCR) damps it.
+
+VCO threshold drifted with temperature
+   XPOFF gave 0.18 to 0.22 uA against the 0.125 uA it must cancel. XPOFF is
+   now one finger of XP0's own size, so the threshold sits near 0.088 V at
+   every corner.
+
+CKV followed VDD at power-up
+   Before the bias started, the restore stage let CKV rise with VDD. A NAND
+   with EN now holds CKV low.
 
 Logic
 -----
+
+Kit delay gate outside its model bin
+   The hvt PMOS of sky130_fd_sc_hd__dlygate4sd3_1 gives a fatal model error
+   at ss_cold (negative Dsub and Pclm) that ng_nomodcheck hid. Four buf_1
+   cells make the q_edge delay instead.
 
 PARK shorted to its own buffer
    SPICE is case-insensitive, so the internal net park and the port PARK were
@@ -119,19 +185,27 @@ Instance read as the wrong subcircuit
    instance of the blank cell. The net is named blanking.
 
 Selector flops set without a clock edge
-   In the converter the VCO flop sometimes set near a falling CKV edge after a
-   clear while CKV was high, and at ff_hot the logic bench lost or gained
-   pulses. Neither a tighter reltol nor the kit's plain cell netlists removed
-   it, and arming each flop only after its clock had been low did not either,
-   so that change was taken out. The extra sets made the 20 mA frequency jump
-   between the VCO and CLK rates and VPOS wander by about 2 mV. With a 1 ns
-   step limit the same converter run is regular (every set on a CKV edge,
-   1.44 us periods at 20 mA), so the cause is the integration of the
-   extracted flops, not the logic. The converter benches use Gear
-   integration, trtol = 1 and a 1 ns step limit; the logic bench, whose
-   clocks come from the bench, is exact at every corner with a 5 ns limit.
-   The selector clear is held through the blanking time, so that a clear can
-   never be shorter than the response of the flop that caused the set.
+   In the converter a selector flop sometimes set, or lost its state, with no
+   clock edge and no clear. Traced at tt (vpos, code 5), each case fell in a
+   time step of 1 to 4 ns in which the VCO's restore stage crossed its
+   threshold. In that step Newton's method left the flop on CKV, or the set
+   latch, in its other stable state while CKV itself had not moved, and the
+   truncation error check accepted the step because the inner nodes of the
+   extracted cells hold under 1e-15 C, below its default charge tolerance.
+   The Schmitt restore stage with 0.3 ns CKV edges did not remove it. A
+   tighter charge tolerance (chgtol = 1e-17) and trapezoidal integration left
+   such faults too. Every converter bench now runs Gear integration with a
+   0.5 ns step limit and prints selector_faults, the count of q_clk and q_vco
+   edges that do not follow their clock or clear. The pairs of runs behind
+   the limit are in the simulation cost document.
+
+Set pulse cut short by its own clear
+   The selector clear came from set itself, so the flop that caused the set
+   was cleared before its output had finished rising. q_vco rose only to about
+   0.7 V and set lasted about 0.3 ns, so the latch could miss it and the flop
+   edge could not be counted. The clear now starts from the latch output
+   (q_edge) and is held by blanking, so set stays high until the latch has
+   turned.
 
 VC0 steps moved the VCO threshold
    VC0 steps by tens of mV for about 40 ns at each switch edge, and the VCO and

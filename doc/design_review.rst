@@ -6,10 +6,10 @@ Each finding below has its failing case, its severity, the fix taken into the
 design, and the test or run that covers it with its latest result. Results are
 from schematic simulations at the typical corner (tt: 1.8 V, 25 C, VBAT 3.6 V)
 unless a corner is named. The runs named as make targets are recorded here
-from their printed figures. The review runs use the same integration settings
-as the converter benches (Gear, trtol = 1, 1 ns step limit), except the two
-150 us FORCE_PWM runs, which were made with a 5 ns limit and before the VC0
-filters went into the VCO and the EA, and have not been repeated.
+from their printed figures. The review runs recorded under R1 to R11 were
+made with the earlier circuit and integration settings (Gear, trtol = 1,
+1 ns step limit), before the changes recorded under F1 to F11, and have not
+been repeated since.
 
 First review (R1 to R11)
 ------------------------
@@ -126,9 +126,10 @@ First review (R1 to R11)
      - serious
      - Only measured nodes are saved, the output and the EA are precharged,
        and each bench has its minutes.
-     - The cost table in the simulation cost document. A converter
-       transient takes 6 to 11 CPU minutes and the whole CI 65 minutes on 8
-       cores, so both miss their aims (2 minutes and 30 minutes). Open.
+     - The cost table in the simulation cost document. In the CI run a
+       converter transient took 9.4 to 12.7 CPU minutes on average and the
+       whole CI 73 minutes on 8 cores (over 4 hours on 2), so both miss their
+       aims. Open.
 
 Second review (C1 to C3)
 ------------------------
@@ -171,3 +172,103 @@ Second review (C1 to C3)
        line). VE is precharged near its working point.
      - pytest test_drifting_output_fails: pass. Converter runs that have not
        settled give no figure, so their rows fail (see the pending list).
+
+Review of the first cut (F1 to F11)
+-----------------------------------
+
+The block results below are from ``signoff sim`` runs of each bench at tt,
+ss_cold and ff_hot, with eight mismatch samples where named. The converter
+results are from the whole ``signoff run`` made by CI at the end of this
+change (the CI run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, latest result
+   * - F1
+     - The 2.1 kHz zero left a closed-loop root with a 63 to 70 us time
+       constant, so corner and mismatch runs did not settle.
+     - serious
+     - C1 25 pF (zero 4.2 kHz, hand margin about 50 degrees at 5 mA, see the
+       loop compensation document). VE and VPOS precharged per corner.
+     - Converter rows at every corner in the CI run: at tt every run settles except vpos codes 6 and 7 (drift 0.51 and 0.56 mV in 30 us) and load50 (1.6 mV); 2 of 8 vpos and 5 of 8 load5 mismatch samples settle; the ss_cold and ff_hot runs do not, because their precharges came from runs that had not settled and ff_hot has selector faults. Open.
+   * - F2
+     - ZCD trip spread -19.7 to +8.1 mA over eight samples.
+     - serious
+     - Pair and loads 80 um2 at long L, cascoded; early trip by a 6 mV poly
+       resistor.
+     - Row zcd_trip, eight samples at each corner: -3.5 to +5.6 mA (tt),
+       -4.1 to +3.6 mA (ss_cold), -1.3 to +6.7 mA (ff_hot), met.
+   * - F3
+     - VCO threshold sigma 10.6 mV and comparator trip sigma 6.5 mV.
+     - serious
+     - XFE/XFT 32 um2, XPE/XPT 26 um2; comparator pair 32 um2, load 16 um2.
+     - vco_law with eight samples: f180 306 to 366 kHz (tt), 383 to 448 kHz
+       (ss_cold), 235 to 276 kHz (ff_hot), met. comparator with eight
+       samples: trip error sigma 3.4 mV at each corner, worst delay 36 ns,
+       met. fsw_5ma_mismatch in the CI run: 5 of 8 samples settle, and those read 251 to 305 kHz and 90.2 to 90.7 %; 3 give no figure (not settled). Open.
+   * - F4
+     - The on-resistance rows ran only at ss_cold, their best corner.
+     - serious
+     - The pmos_ron and nmos_ron rows now run at every corner. The switches
+       and driver are unchanged.
+     - power_ron: PMOS 0.433 / 0.469 / 0.464 ohm and NMOS 0.331 / 0.374 /
+       0.396 ohm at ss_cold / tt / ff_hot against 0.45 and 0.35. Missed at tt
+       and ff_hot (signoff sim). In the CI run the two rows give no figure,
+       because the power_ron deck never uses {vdd} and the rows do not yet
+       say so in a reason. Listed as pending. The hot low-battery crossing
+       and R4 there are not run.
+   * - F5
+     - The VCO folded back at ss_cold.
+     - serious
+     - Starving diode, mirror and devices in pfet_01v8_lvt; XPOFF a copy of
+       one XP0 finger.
+     - vco_law: f_stop 0 kHz, f180 339 / 417 / 258 kHz and f300 2039 / 1877
+       / 1669 kHz at tt / ss_cold / ff_hot, met at every corner.
+   * - F6
+     - The 1 ns step limit had no shown cause; CKV edges of 2 ns.
+     - serious
+     - Schmitt restore stage with 0.27 to 0.42 ns CKV edges; logic bench
+       clocks with 0.5 ns edges; selector clear from the latch. The cause
+       was found in the integration (see the design notes), and a 0.5 ns
+       limit stays, backed by the runs in the simulation cost document.
+     - selector_faults in every converter run of the CI run: 0 in every tt vpos code and tt load5, 2 in tt load50, 0 at ss_cold, 6 to 35 at ff_hot. Open at ff_hot.
+   * - F7
+     - pfet_01v8 0.42/20 um had a fatal model error at ss_cold.
+     - not rated serious
+     - Series devices of shorter L in bias and vco; the kit delay gate in
+       spwm_logic replaced by buffers.
+     - make opcheck (an operating point of every leaf cell at every corner
+       without ng_nomodcheck): no fatal error at any corner. tt is clean;
+       ss_cold and ff_hot give parameter clamp warnings (A2, Eta0, Pdibl) on
+       minimum-length devices, the kit cells included.
+   * - F8
+     - ZCD 1.8 V devices saw 2.66 V with SW below ground.
+     - not rated serious
+     - Negative clamp diodes, cascoded loads, a native device and filter
+       capacitors.
+     - zcd_trip prints zcd_vmax_v: 1.83 V (tt), 1.93 V (ss_cold), 2.02 V
+       (ff_hot, where the rail itself is 1.98 V, listed as pending). The
+       same figure over a converter run at ff_hot is not measured yet.
+   * - F9
+     - Rs was mostly contact head.
+     - not rated serious
+     - Rs and Rr from one unit strip (w 1.41 um, l 7.76 um), drawn.
+     - ramp_slope 0.140 / 0.115 / 0.167 A/us and sense_loop gain 1.50 /
+       1.65 / 1.32 V/A at tt / ss_cold / ff_hot, met.
+   * - F10
+     - VDD of 1.98 V at ff_hot exceeds the 1.95 V range of the 1.8 V devices.
+     - not rated serious
+     - None: ff_hot is a locked corner (1.8 V plus 10 %), and the
+       README states that the 1.8 V devices run 30 mV above their range there.
+     - Not testable by a change of the design.
+   * - F11
+     - A DIM_P step from 5 to 2 at 20 mA undershot the new code by 2.35 %.
+     - serious
+     - F1's faster zero. The lower VE clamp was not moved.
+     - review_dim (5 to 2 and back at 20 mA, make review): built, not run.

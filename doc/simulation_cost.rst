@@ -1,62 +1,134 @@
 Simulation cost
 ===============
 
-Every bench runs one ngspice process on one thread. A converter transient
-costs about 10 to 16 CPU seconds per simulated microsecond, because the
-converter benches need Gear integration with trtol = 1 and a 1 ns step limit
-for the standard-cell flops (see the design notes). The table gives the
-runs that one whole ``signoff run`` makes and the mean time of one run in the
-whole run made at the end of the last change, on 8 cores with eight runs at a
-time (one thread each, so wall time is close to CPU time).
+Every bench runs one ngspice process on one thread. The converter benches
+use Gear integration with a 0.5 ns step limit and the default truncation
+tolerances (trtol = 7, chgtol = 1e-14). The limit is there for the selector
+flops (see the design notes), and the runs below back it.
+
+Step limit and integration settings
+-----------------------------------
+
+Each row below is the vpos bench at tt, code 5, 20 mA (the first row is the
+first 6 us of load50), rerun by hand from the deck that ``signoff sim``
+wrote, with only the settings changed. Seconds
+are ngspice's own analysis time with at most four other runs on the 8-core
+machine. A selector fault is a q_clk or q_vco edge that follows neither its
+clock nor its clear. Runs marked "earlier logic" were made before the
+selector clear moved from set to the latch output, and their faults were
+counted on the flop outputs alone, so runt q_vco pulses are not in them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Simulated
+     - CPU seconds
+     - Selector faults
+   * - Gear, trtol = 1, 1 ns limit (the earlier benches)
+     - 6 us at 50 mA
+     - 150
+     - not counted
+   * - Gear, 10 ns print step, no other limit (earlier logic)
+     - 20 us
+     - 72
+     - 10
+   * - Gear, 2 ns limit (earlier logic)
+     - 20 us
+     - 115
+     - 2
+   * - Gear, 1 ns limit (earlier logic)
+     - 20 us
+     - 164
+     - 1
+   * - Gear, trtol = 1, 10 ns (earlier logic)
+     - 20 us
+     - 168
+     - 9
+   * - Gear, chgtol = 1e-16, 10 ns (earlier logic)
+     - 20 us
+     - 132
+     - 4
+   * - Gear, chgtol = 1e-17, 10 ns (earlier logic)
+     - 20 us
+     - 180
+     - 0
+   * - Gear, chgtol = 1e-18, 10 ns (earlier logic)
+     - 20 us
+     - 223
+     - 0
+   * - Trapezoidal, 10 ns
+     - 40 us
+     - 100
+     - 21
+   * - Trapezoidal, chgtol = 1e-17, 2 ns
+     - 40 us
+     - 246
+     - 9
+   * - Gear, chgtol = 1e-17, 10 ns
+     - 40 us
+     - 377
+     - 1
+   * - Gear, 1 ns limit
+     - 40 us
+     - 419
+     - 5
+   * - Gear, 0.5 ns limit (the benches)
+     - 40 us
+     - 513
+     - 0
+
+At 50 mA (load50, tt, 40 us) the same comparison gave 16 faults and a
+frequency of 667 kHz with a 1 ns limit, and 14 faults with chgtol = 1e-17,
+against 2 faults at 1000 kHz with the 0.5 ns limit. The tighter charge
+tolerance costs as much as the step limit at 20 mA and nearly twice as much
+at 50 mA, because every switching event is then resolved to tens of ps.
+
+Runs and minutes
+----------------
+
+The table gives the runs of one whole ``signoff run`` and ngspice's own
+analysis time per run, from the CI run at the end of the last change (8
+cores, eight runs at a time). Block benches take under 0.2 minutes each.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time
-     - Runs in a whole CI
-     - Minutes a run (mean over its runs)
+     - Runs
+     - Minutes a run (mean)
+     - Minutes in all
    * - vpos
-     - 40 us
-     - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 11.1 (the first eight ran beside other work and took up to 21.5)
-   * - load50
      - 30 us
-     - 3
-     - 6.9
+     - 32 (8 codes at 3 corners, 8 mismatch samples)
+     - 9.4
+     - 301
    * - load5
      - 50 us
      - 11 (3 corners, 8 mismatch samples)
-     - 6.1
+     - 12.0
+     - 132
    * - load5_forced
+     - 40 us
+     - 3
+     - 12.7
+     - 38
+   * - load50
      - 30 us
      - 3
-     - 8.1
-   * - quiescent
-     - 30 us, no switching
-     - 1
-     - 0.6
-   * - logic_set
-     - 56 us of logic alone
-     - 3
-     - 1.1
-   * - ea_loop, startup, ladder_ratio, sense_loop, comparator, ramp_slope,
-       blanking, vco_law, zcd_trip, driver_dead, power_ron
-     - AC, DC or under 2 us
-     - 3 each
-     - under 0.15 each
-   * - ea_miller_cap fault (ea_loop again)
-     - AC
-     - 3
-     - under 0.05
+     - 10.6
+     - 32
+   * - quiescent, logic_set and the block benches, the planted fault
+     - under 2 us, or AC and DC
+     - about 45
+     - under 1.5
+     - about 10
 
-The converter runs add to about 470 CPU minutes. The whole sign-off took 64
-minutes of wall time on 8 cores, and the whole of .ci/run 65 minutes.
-Each converter transient misses the aim of 2 CPU minutes, and CI misses the aim
-of 30 minutes. The cost is set by the logic's step limit and by the loop's slow
-settling, which needs runs of 30 to 50 us.
+The converter runs add to about 503 CPU minutes. The whole ``.ci/run``
+took 73 minutes of wall time on 8 cores. On 2 cores the same work would take
+about 4.3 hours, so CI misses its 2-core bound of 120 minutes and each
+converter transient misses the aim of 3 CPU minutes (listed as pending).
 
-The review benches (``make review``) are not part of CI. At tt, nine of them
-at a time on 8 cores took 8 to 16 minutes each, and the two 150 us FORCE_PWM
-runs (with a 5 ns step limit) 23 minutes each. The
-sweep (``make sweep``, 40 runs) has not been run.
+The review benches (``make review``) and the sweep (``make sweep``) are not
+part of CI.

@@ -8,6 +8,7 @@ from . import converter, logic
 from .waves import WaveError, read_wrdata
 
 CONVERTER_VECTORS = ("time", "on", "vpos", "vcap", "vbat", "ibat", "vdd", "ivdd", "iload", "vnom")
+SELECTOR_VECTORS = ("clk", "ckv", "q_clk", "q_vco", "clear_b")
 
 
 def waves_path(arguments):
@@ -26,6 +27,8 @@ def show(figures):
 
 def run_converter(arguments):
     waves = read_wrdata(waves_path(arguments), CONVERTER_VECTORS)
+    if all(name in waves for name in SELECTOR_VECTORS):
+        show({"selector_faults": converter.selector_faults(waves)})
     figures = converter.converter_figures(waves, arguments.cout)
     if arguments.only:
         figures = {name: figures[name] for name in arguments.only.split(",")}

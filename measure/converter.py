@@ -135,6 +135,40 @@ def converter_figures(waves, cout):
     return figures
 
 
+def selector_faults(waves, delay=5e-9):
+    """Selector flop outputs that rise without their clock, fall without a clear,
+    or miss a clock edge while armed.
+
+    Each flop (q_clk on clk, q_vco on ckv) must rise within delay of a rising
+    clock edge, only while clear_b is high and its output is low, and fall only
+    while clear_b is low.
+    """
+    time = waves["time"]
+    half = 0.5 * waves["vdd"]
+    clear_b = waves["clear_b"]
+    faults = 0
+    for clock_name, output_name in (("clk", "q_clk"), ("ckv", "q_vco")):
+        clock = waves[clock_name]
+        output = waves[output_name]
+        edges = crossings(time, clock, half, rising=True)
+        rises = crossings(time, output, half, rising=True)
+        falls = crossings(time, output, half, rising=False)
+        for rise in rises:
+            if not np.any((rise - edges > -1e-9) & (rise - edges < delay)):
+                faults += 1
+        for fall in falls:
+            near = (time > fall - delay) & (time < fall + 1e-9)
+            if not np.any(clear_b[near] < half[near]):
+                faults += 1
+        for edge in edges:
+            armed = sample(time, clear_b, edge) > sample(time, half, edge)
+            low = sample(time, output, edge) < sample(time, half, edge)
+            answered = np.any((rises - edge > -1e-9) & (rises - edge < delay))
+            if armed and low and not answered:
+                faults += 1
+    return faults
+
+
 def quiescent_ua(waves, start, stop):
     """Average current from VDD and VBAT together, in uA."""
     time = waves["time"]

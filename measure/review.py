@@ -190,12 +190,40 @@ def enable_figures(waves):
     }
 
 
+# DIM_P step
+def dim_figures(waves, settle=10e-6):
+    """Undershoot after a step to a lower code, overshoot after the step back,
+    and the error over the last settle seconds before each step ends."""
+    time = waves["time"]
+    target = waves["target"]
+    vpos = waves["vpos"]
+    changes = np.nonzero(np.abs(np.diff(target)) > 0.05)[0]
+    if len(changes) < 2:
+        raise MeasureError(f"{len(changes)} target steps in the run, 2 needed")
+    down = float(time[changes[0] + 1])
+    up = float(time[changes[-1] + 1])
+    last_low = float(time[changes[-1]])
+    low = float(target[changes[0] + 1])
+    high = float(target[-1])
+    if up - down < 2 * settle or time[-1] - up < 2 * settle:
+        raise MeasureError("steps too close to each other or to the end of the run")
+    between = (time > down) & (time < up)
+    after = time > up
+    return {
+        "undershoot_down_pct": max(0.0, (low - float(np.min(vpos[between]))) / low * 100.0),
+        "error_down_pct": error_pct(mean(time, vpos, last_low - settle, last_low), low),
+        "overshoot_up_pct": max(0.0, (float(np.max(vpos[after])) - high) / high * 100.0),
+        "error_up_pct": error_pct(mean(time, vpos, time[-1] - settle, time[-1]), high),
+    }
+
+
 BENCHES = {
     "step": (("time", "on", "vpos", "vdd", "iload", "vnom"), step_figures),
     "ccm": (("time", "on", "vpos", "vdd", "vbat", "il", "vnom"), ccm_figures),
     "skip": (("time", "on", "vpos", "vdd", "vnom"), skip_figures),
     "powerup": (("time", "on", "vpos", "vdd", "il", "vnom"), powerup_figures),
     "enable": (("time", "on", "vpos", "vdd", "en", "ve", "vnom"), enable_figures),
+    "dim": (("time", "vpos", "target"), dim_figures),
 }
 
 

@@ -156,3 +156,41 @@ def test_command_line_prints_figures():
     lines = result.stdout.split("\n")
     assert lines[0].startswith("fsw_khz = 625")
     assert lines[1].startswith("ripple_mv = 4")
+
+
+# selector flops against their clocks
+def selector_waves(extra_rise=None, unclear_edge=None, missed_edge=None):
+    """Two clocks, each answered by its flop and cleared 20 ns later."""
+    time = np.arange(0.0, 6e-6, 0.1e-9)
+    waves = {"time": time, "vdd": np.full_like(time, 1.8), "clear_b": np.full_like(time, 1.8)}
+    for clock_name, output_name, period, phase in (("clk", "q_clk", 1e-6, 0.5e-6), ("ckv", "q_vco", 1.3e-6, 0.2e-6)):
+        clock = np.where((time - phase) % period < 0.5 * period, 1.8, 0.0) * (time >= phase)
+        output = np.zeros_like(time)
+        for edge in np.arange(phase, time[-1], period):
+            if missed_edge is not None and abs(edge - missed_edge) < 1e-12:
+                continue
+            output[(time > edge + 0.5e-9) & (time < edge + 20e-9)] = 1.8
+            if unclear_edge is None or abs(edge - unclear_edge) > 1e-12:
+                waves["clear_b"][(time > edge + 19e-9) & (time < edge + 40e-9)] = 0.0
+        waves[clock_name] = clock
+        waves[output_name] = output
+    if extra_rise is not None:
+        waves["q_vco"][(time > extra_rise) & (time < extra_rise + 10e-9)] = 1.8
+    return waves
+
+
+def test_selector_clean():
+    assert converter.selector_faults(selector_waves()) == 0
+
+
+def test_selector_rise_without_clock():
+    # falls inside the clear that follows the CLK edge at 2.5 us
+    assert converter.selector_faults(selector_waves(extra_rise=2.515e-6)) == 1
+
+
+def test_selector_fall_without_clear():
+    assert converter.selector_faults(selector_waves(unclear_edge=3.5e-6)) == 1
+
+
+def test_selector_missed_edge():
+    assert converter.selector_faults(selector_waves(missed_edge=2.5e-6)) == 1

@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -122,3 +123,17 @@ def test_command_missing_file_fails():
     result = run_command("step", "--waves", os.path.join(CASES, "no_such_file.txt"))
     assert result.returncode == 1
     assert "no such waveform file" in result.stderr
+
+
+# DIM_P step with a known undershoot and overshoot
+def test_dim_step_figures():
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    target = np.where((time >= 10e-6) & (time < 200e-6), 2.2, 2.5)
+    vpos = target.copy()
+    vpos[(time > 150e-6) & (time < 160e-6)] = 2.2 * (1 - 0.02)
+    vpos[(time > 210e-6) & (time < 215e-6)] = 2.5 * (1 + 0.01)
+    figures = review.dim_figures({"time": time, "vpos": vpos, "target": target})
+    assert figures["undershoot_down_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["overshoot_up_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["error_down_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["error_up_pct"] == pytest.approx(0.0, abs=1e-6)

@@ -1,0 +1,4 @@
+blank operating point
+VDD vdd 0 {vdd}
+IB vdd ib 5u
+XCELL vdd 0 0 blanking ib blank

@@ -33,28 +33,32 @@ akispwm is a synchronous peak current-mode buck converter for the positive panel
 
 ## Results
 
-Every figure below is from a schematic simulation (transistor level, estimated wire loads, no extracted layout) in ngspice at tt (1.8 V, 25 C, VBAT 3.6 V). The figures were taken from the whole `signoff run` made at the end of the last change; the command in the last column reruns the same bench alone. Misses and open rows are shown as such.
+Every figure below is from the whole `signoff run` that CI made at the end of the last change, in ngspice at transistor level. The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
 
-| Figure | Specification | Result at tt | Status | Run |
+| Figure | Specification | Result | Status | Run |
 |---|---|---|---|---|
-| VPOS error, code 5, 20 mA | at most 3 % | 0.055 % (2.4986 V) | met | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
-| VPOS error, codes 0 to 7, 20 mA | at most 3 % | 0.03 to 0.16 % | met at tt; not settled at ss_cold and ff_hot | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=0,1,2,3,4,5,6,7` |
-| Frequency at 20 mA, codes 0 to 7 | none (SPWM point) | 626 to 702 kHz | for information | same runs |
-| Efficiency at 20 mA, codes 0 to 7 | none | 90.8 to 93.6 % | for information | same runs |
-| Efficiency, 50 mA, 2.5 V | at least 75 % | 93.8 % (ff_hot 92.2 %) | met at tt and ff_hot; not settled at ss_cold | `signoff sim signoff/akispwm.toml load50 --corner tt` |
-| Switching frequency error, 50 mA | at most 2 % | 0.0001 % (1000 kHz) | met at tt and ff_hot; 736 kHz at ss_cold | same run |
-| Output ripple, 50 mA | below 5 mV | 2.34 mV (ff_hot 3.20 mV) | met at tt and ff_hot | same run |
-| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | 90.1 % read | miss: not settled (VPOS drifts 1.4 mV over the last ten periods), so no figure | `signoff sim signoff/akispwm.toml load5 --corner tt` |
-| Switching frequency, 5 mA | 200 to 500 kHz | 265 kHz read | miss: not settled, as above | same run |
-| Efficiency, 5 mA, FORCE_PWM | reported | 86.7 % read, 1000 kHz | not settled (1.0 mV drift); SPWM reads 3.4 points higher | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
-| Quiescent current, VDD and VBAT | at most 500 uA | 150 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
-| EA loop phase margin (codes 0 and 7) | at least 45 deg | 93.2 deg (89.8 at ff_hot) | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
-| Sense loop phase margin at 130 mA | at least 45 deg | 70.8 deg | met at every corner | `signoff sim signoff/akispwm.toml sense_loop --corner tt` |
-| Bias settling after VDD at 90 % | at most 20 us | 0 us (bias_ok at 3.1 us) | met at every corner | `signoff sim signoff/akispwm.toml startup --corner tt` |
+| VPOS error, code 5, 20 mA | at most 3 % | tt 0.072 %; ss_cold and ff_hot not settled | met at tt, open at the other corners | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
+| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt codes 0 to 5: 0.003 to 0.14 %; codes 6 and 7 drift 0.51 and 0.56 mV | open | same bench, `--at dim=0,1,2,3,4,5,6,7` |
+| Efficiency, 20 mA, codes 0 to 5 at tt | none | 90.6 to 92.7 % at 637 to 696 kHz | for information | same runs |
+| Efficiency, 50 mA | at least 75 % | tt 93.8 %, ss_cold 94.5 %, ff_hot 91.9 % read, none settled | open | `signoff sim signoff/akispwm.toml load50 --corner tt` |
+| Switching frequency error, 50 mA | at most 2 % | tt and ss_cold 1000 kHz read (not settled); ff_hot 1199 kHz | open | same run |
+| Output ripple, 50 mA | below 5 mV | tt 3.7 mV read (not settled) | open | same run |
+| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.2 %; ss_cold and ff_hot not settled | met at tt, open at the other corners | `signoff sim signoff/akispwm.toml load5 --corner tt` |
+| Switching frequency, 5 mA | 200 to 500 kHz | tt 277 kHz; 5 of 8 mismatch samples 251 to 305 kHz | met at tt, open elsewhere | same run, `--samples 8` |
+| Efficiency, 5 mA, FORCE_PWM | reported | tt 86.0 % read at 1000 kHz (not settled) | stretch, no figure | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
+| Quiescent current, VDD and VBAT | at most 500 uA | 172 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
+| EA loop phase margin (codes 0 and 7) | at least 45 deg | 89.8 to 101.1 deg | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
+| Sense loop phase margin at 130 mA | at least 45 deg | 77.3 to 79.0 deg | met at every corner | `signoff sim signoff/akispwm.toml sense_loop --corner tt` |
+| Comparator delay, VE 0.25 to 0.65 V | at most 60 ns | 32.7 to 33.4 ns | met at every corner | `signoff sim signoff/akispwm.toml comparator --corner tt` |
+| VCO at VE - VC0 = 0.18 V | 200 to 500 kHz | 258 to 417 kHz | met at every corner and over 8 samples | `signoff sim signoff/akispwm.toml vco_law --corner tt` |
+| ZCD trip current | at most 10 mA | 0.4 to 1.2 mA | met at every corner and over 8 samples | `signoff sim signoff/akispwm.toml zcd_trip --corner tt` |
+| Switch on-resistance, PMOS / NMOS | at most 0.45 / 0.35 ohm | 0.433 / 0.331 (ss_cold), 0.469 / 0.374 (tt), 0.464 / 0.396 ohm (ff_hot), from `signoff sim` alone; the CI run gives no figure (see the pending list) | missed at tt and ff_hot | `signoff sim signoff/akispwm.toml power_ron --corner tt` |
+| Gate energy at VBAT 4.2 V | at most 0.5 nJ | 0.554 nJ at ff_hot | missed | same bench, `--corner ff_hot` |
+| Bias settling after VDD at 90 % | at most 20 us | 0 us | met at every corner | `signoff sim signoff/akispwm.toml startup --corner tt` |
 | Converter loop phase margin (model) | at least 45 deg | not built | open | the model is not built |
 | Efficiency, model against transistors | within 3 points | not built | open | the model is not built |
 
-Each converter figure above comes from the whole converter, every analog block at transistor level.
+The sense core alone is signed off by `signoff run signoff/isense_core.toml` (SIGNOFF PASS: DRC clean, LVS matched, comparator delay 32.7 to 33.4 ns on the extracted netlist, the planted layout fault caught; 8,659 um2).
 
 The rows of the specification that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which every CI run prints.
 
@@ -63,13 +67,17 @@ The rows of the specification that are not met or not built yet are listed, with
 On a fresh machine with the tools below, from the project's root:
 
 ```
-make            # runs the converter at the typical corner and prints its main figures
+make            # runs the converter at the typical corner, three runs side by side, and prints their main figures
 make test       # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is the test command that CI runs (`.ci/run` installs the Python packages first). A converter transient takes about 6 to 11 CPU minutes, so the whole sign-off takes about 65 minutes on 8 cores. The project needs these tools on PATH: ngspice 45, Magic (the sign-off extracts the standard cells' layout with it), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 6 to 15 CPU minutes with the 0.5 ns step limit that the selector flops need (see the simulation cost document), so `make` takes about 15 minutes and the whole sign-off about an hour on 8 cores. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Other targets run benches that the sign-off does not: `make review` runs the converter-level review benches (load steps, codes 6 and 7 at 3.3 V, FORCE_PWM at no load, power-up and enable) at the typical corner, and `make sweep` runs the efficiency sweep over load and DIM_P codes.
+The sense core (isense_core) is drawn by `layout/isense_core.tcl` from the kit's device generators. `make layout` writes build/layout/isense_core.gds, which every converter bench simulates through its extracted netlist (capacitance only), and `make picture` redraws doc/layout.png from it with KLayout's Python module (`$PYTHON_EXE`). signoff/isense_core.toml signs the core off on its own, with DRC, LVS, the comparator delay on the extracted netlist and a planted layout fault.
+
+Other targets run benches that the sign-off does not: `make review CORNER=tt` runs the converter-level review benches (load steps, codes 6 and 7 at 3.3 V, FORCE_PWM at no load, power-up, enable, a DIM_P step and code 0 at 4.2 V) at one corner, `make sweep` runs the efficiency sweep over load and DIM_P codes, and `make opcheck` runs an operating point of every leaf cell at every corner with the model checks that the benches switch off.
+
+At ff_hot the core rail is 1.98 V (1.8 V plus 10 %), 30 mV above the 1.95 V range of the 1.8 V devices. The corner is part of the specification, so the devices are simulated there as they are.
 
 ## Layout of the repository
 
@@ -79,4 +87,6 @@ Other targets run benches that the sign-off does not: `make review` runs the con
 | benches/ | ngspice testbenches, one a file; board.inc holds the board and bench sources |
 | measure/ | Python measurement of the converter benches; its tests are in tests/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table, design notes, simulation cost |
+| layout/ | the Magic script of isense_core and the script that draws its picture |
+| scripts/ | opcheck.sh, the operating-point check of the leaf cells |
+| doc/ | design review table, design notes, loop compensation, simulation cost, layout picture |
