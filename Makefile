@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/akispwm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck test pytest signoff cases review sweep clean
+.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck crossings test pytest signoff cases review sweep clean
 
 all:
 	$(MAKE) --no-print-directory -j3 --output-sync=target converter
@@ -29,6 +29,10 @@ picture: layout
 # operating point of every leaf cell at every corner, model checks on, not part of CI
 opcheck:
 	scripts/opcheck.sh
+
+# block benches at the crossings of the ranges, not part of CI
+crossings: layout
+	scripts/crossings.sh
 
 # the test command: measurement tests, then the whole sign-off of every configuration
 test: pytest signoff

@@ -2,15 +2,15 @@ akispwm at 5 mA in SPWM, VPOS 2.5 V
 .param code = 5
 .param iload = 5m
 .param force = 0
-.param en_start = 0
+.param en_start = 1
 .param en_time = 1n
-.param tfirst = 1.2u
 .param tstop = 50u
-* working point by corner (ss_cold, ff_hot, tt) from the end of the runs
-* signoff sim signoff/akispwm.toml load5 --corner C (45 us), which had not settled;
-* the ff_hot values are estimates, as that run gave only two periods
-.param ve0 = {vdd < 1.7 ? 0.296 : vdd > 1.9 ? 0.45 : 0.372}
-.param dvpos = {vdd < 1.7 ? 20e-3 : vdd > 1.9 ? -10e-3 : -1.5e-3}
+
+* working point by corner (ss_cold, ff_hot, tt), VPOS and VE 0.5 us before a set
+* tt from the last ten periods of signoff sim signoff/akispwm.toml load5 --corner tt --at tstop=80e-6;
+* ss_cold and ff_hot are estimates, as their runs gave too few periods or had not settled
+.param ve0 = {vdd < 1.7 ? 0.345 : vdd > 1.9 ? 0.49 : 0.3754}
+.param dvpos = {vdd < 1.7 ? -5e-3 : vdd > 1.9 ? -3e-3 : -1.75e-3}
 .include benches/board.inc
 .include benches/steady.inc
 .end

@@ -2,9 +2,8 @@ akispwm at 50 mA, code 0, for the lowest VE at heavy load
 .param code = 0
 .param iload = 50m
 .param force = 0
-.param en_start = 0
+.param en_start = 1
 .param en_time = 1n
-.param tfirst = 0.5u
 .param tstop = 30u
 * VE at the 50 mA working point
 .param ve0 = 0.47

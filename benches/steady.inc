@@ -1,19 +1,41 @@
 * steady-state run: precharged output and VE, the measured nodes written for the measurement
-* Start VPOS at its settled level (dvpos from the code) plus the charge that the load takes before the first set
-* (tfirst), so that the loop starts near its working point.
-.param vstart = {2.0 + 0.1 * code + dvpos + iload * tfirst / 10u}
+* The first set comes at the first CLK edge, 0.5 us in, so VPOS (dvpos from the code) and VE start
+* at their settled levels 0.5 us before a set.
+.param vstart = {2.0 + 0.1 * code + dvpos}
 .ic v(vpos)={vstart} v(vcap)={vstart} v(xdut.ve)={ve0}
 
-* The 0.5 ns step limit keeps the selector flops honest. In longer steps,
-* Newton's method settled the flop on CKV in its other state while the VCO
-* restore stage crossed its threshold, and the truncation error check,
-* blind to the cells' inner charges, accepted the step.
-.option method=gear
-.tran 0.5n {tstop}
+* Start enabled, in the state between two cycles
+* The operating point holds EN high, so the EA is not parked. Its output stage gate n1 is
+* set to the level that carries the output sink current, because with VE held the open-loop
+* amplifier would otherwise rail and drag VE down by 0.2 V in the first 10 ns. The latch
+* and the selector, timeout and zero-current flops are bistable, so their inner nodes get
+* the state after a finished cycle: latch reset, selector and timeout flops clear, zc_done
+* set. The VCO ring starts one stage before the CKV edge.
+* n1 by corner (ss_cold, ff_hot, tt), the same for every code and load within 6 mV, from the runs
+* signoff sim signoff/akispwm.toml vpos --corner C --at dim=5
+.param n1_0 = {vdd < 1.7 ? 0.815 : vdd > 1.9 ? 1.433 : 1.138}
+.ic v(xdut.xea.n1)={n1_0}
+.ic v(xdut.xlogic.q)=0 v(xdut.xlogic.q_n)={vdd}
+.ic v(xdut.xlogic.xffclk.a_1108_47)=0 v(xdut.xlogic.xffclk.a_1283_21)={vdd}
+.ic v(xdut.xlogic.xffvco.a_1108_47)=0 v(xdut.xlogic.xffvco.a_1283_21)={vdd}
+.ic v(xdut.xlogic.xfft1.a_1108_47)=0 v(xdut.xlogic.xfft1.a_1283_21)={vdd}
+.ic v(xdut.xlogic.xfft2.a_1108_47)=0 v(xdut.xlogic.xfft2.a_1283_21)={vdd}
+.ic v(xdut.xlogic.xffzc.a_1429_21)={vdd} v(xdut.xlogic.xffzc.a_1255_47)=0
+.ic v(xdut.xvco.ring_1)=0 v(xdut.xvco.ring_2)={vdd} v(xdut.xvco.ring_3)=0
+.ic v(xdut.xvco.ring_4)={vdd} v(xdut.xvco.ring_5)={vdd}
+
+* Gear with a 0.35 ns step limit keeps the selector flops honest
+* In longer steps Newton's method can leave a flop in its other stable state, and at
+* ff_hot a 0.5 ns step lets D race through a flop at the falling clock edge after a
+* clear. KLU and device bypass cut the cost of each step.
+.option method=gear klu bypass=1
+.tran 0.35n {tstop}
 
 .control
 save xdut.on xdut.ve vpos vcap vbat_pin vibat#branch vdd_pin vivdd#branch viload#branch vnom
-save clk xdut.ckv xdut.xlogic.q_clk xdut.xlogic.q_vco xdut.xlogic.clear_b
+save clk xdut.ckv xdut.xlogic.q_clk xdut.xlogic.q_vco xdut.xlogic.clear_b xdut.xea.n1
+save xdut.lson xdut.xzcd.cg_bias xdut.xzcd.cg_out xdut.xzcd.gain_mid xdut.xzcd.gain_out xdut.ib_zcd xdut.xzcd.na_mid xdut.xzcd.pa xdut.xzcd.pb
+save xdut.xzcd.pref xdut.xzcd.rd xdut.xzcd.ref_c xdut.xzcd.sd xdut.xzcd.sm xdut.xzcd.sw_c xdut.xzcd.trip xdut.zc xdut.xzcd.zc_b
 run
 let on = v(xdut.on)
 let ve = v(xdut.ve)
@@ -26,8 +48,28 @@ let ckv = v(xdut.ckv)
 let q_clk = v(xdut.xlogic.q_clk)
 let q_vco = v(xdut.xlogic.q_vco)
 let clear_b = v(xdut.xlogic.clear_b)
+let n1 = v(xdut.xea.n1)
+* ZCD nets, for the stress on its 1.8 V devices
+let zcd_arm = v(xdut.lson)
+let zcd_cg_bias = v(xdut.xzcd.cg_bias)
+let zcd_cg_out = v(xdut.xzcd.cg_out)
+let zcd_gain_mid = v(xdut.xzcd.gain_mid)
+let zcd_gain_out = v(xdut.xzcd.gain_out)
+let zcd_ib = v(xdut.ib_zcd)
+let zcd_na_mid = v(xdut.xzcd.na_mid)
+let zcd_pa = v(xdut.xzcd.pa)
+let zcd_pb = v(xdut.xzcd.pb)
+let zcd_pref = v(xdut.xzcd.pref)
+let zcd_rd = v(xdut.xzcd.rd)
+let zcd_ref_c = v(xdut.xzcd.ref_c)
+let zcd_sd = v(xdut.xzcd.sd)
+let zcd_sm = v(xdut.xzcd.sm)
+let zcd_sw_c = v(xdut.xzcd.sw_c)
+let zcd_trip = v(xdut.xzcd.trip)
+let zcd_zc = v(xdut.zc)
+let zcd_zc_b = v(xdut.xzcd.zc_b)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt on ve vpos vcap vbat ibat vdd ivdd iload vnom clk ckv q_clk q_vco clear_b
+wrdata waves.txt on ve vpos vcap vbat ibat vdd ivdd iload vnom clk ckv q_clk q_vco clear_b n1 zcd_arm zcd_cg_bias zcd_cg_out zcd_gain_mid zcd_gain_out zcd_ib zcd_na_mid zcd_pa zcd_pb zcd_pref zcd_rd zcd_ref_c zcd_sd zcd_sm zcd_sw_c zcd_trip zcd_zc zcd_zc_b
 rusage all
 .endc

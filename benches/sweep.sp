@@ -2,9 +2,8 @@ akispwm efficiency over load and code
 .param code = {dim}
 .param iload = {load_ma * 1e-3}
 .param force = 0
-.param en_start = 0
+.param en_start = 1
 .param en_time = 1n
-.param tfirst = 1.7u
 .param tstop = 40u
 * VE near the 20 mA working point; lighter and heavier loads settle from it
 .param ve0 = 0.43

@@ -199,6 +199,17 @@ Selector flops set without a clock edge
    edges that do not follow their clock or clear. The pairs of runs behind
    the limit are in the simulation cost document.
 
+Selector flop glitches at ff_hot
+   With the 0.5 ns step limit, the flop on CLK pulsed for 0.3 ns at most
+   falling CLK edges at ff_hot, and the flop on CKV at some falling CKV
+   edges. After a clear while its clock is high, the master of a dfrtp
+   changes state at the falling edge, and with steps of 0.2 to 0.4 ns the
+   simulator lets D race through the slave before it closes. The pulse could
+   set the latch, so load50 ran at 1190 kHz at ff_hot. In the first 6.2 us
+   of vpos at ff_hot the 0.5 ns run counted 6 selector faults, and runs with
+   0.35 and 0.25 ns limits (and 0.1 ns over 3.2 us) counted none. The
+   benches now use 0.35 ns.
+
 Set pulse cut short by its own clear
    The selector clear came from set itself, so the flop that caused the set
    was cleared before its output had finished rising. q_vco rose only to about
@@ -220,16 +231,23 @@ Latch preset would not hold at power-up
    opens 3 us into the ramp.
 
 VE jumps at the start of a run
-   When VE is precharged at or below the park level, the first nanoseconds
-   of the run drive it up to between 0.6 and 1.5 V before it parks near
-   0.29 V within about 1 us. Precharges of 0.36 to 0.52 V do not jump. This
-   is open.
+   The converter benches computed their operating point with EN low, so the
+   EA was parked while VE was held at its precharge. Its output stage gate
+   n1 railed against the held VE, and in the first 10 ns after the hold was
+   released the 15 uA sink pulled VE down by up to 0.4 V through the 0.5 pF
+   C2. The type-II network then carried that kick for tens of
+   microseconds. The benches now start enabled, with n1 held at the level
+   that carries the sink current (1.138 V at tt, the same for every code)
+   and the latch and the flops held in the state after a finished cycle, so
+   VE moves by under 10 mV at the start.
 
 Start-up sag in the converter benches
    The first set waits for the first VCO edge, up to 3 us after enable, and the
    load drains the output meanwhile, so VPOS started 3 to 7 mV low and the
-   loop's slow tail was still visible 40 us later. VPOS is now precharged
-   above its code by the charge the load takes before the first set.
+   loop's slow tail was still visible 40 us later. VPOS is precharged
+   above its code by the charge the load takes before the first set, and the
+   ring now starts one stage before its CKV edge, so the first set comes at
+   the first CLK edge (0.5 us).
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with

@@ -1,15 +1,88 @@
 Simulation cost
 ===============
 
-Every bench runs one ngspice process on one thread. The converter benches
-use Gear integration with a 0.5 ns step limit and the default truncation
-tolerances (trtol = 7, chgtol = 1e-14). The limit is there for the selector
-flops (see the design notes), and the runs below back it.
+Every bench runs one ngspice process on one thread, with the KLU sparse
+solver. The converter benches use Gear integration with a 0.35 ns step
+limit, device bypass and the default truncation tolerances (trtol = 7,
+chgtol = 1e-14). The limit is there for the selector flops (see the design
+notes), and the runs below back it.
+
+Solver and device bypass
+------------------------
+
+ngspice 45 uses Sparse 1.3 unless it is told otherwise. Each pair below is
+one deck run twice with only the setting changed (vpos at tt, code 5, 20
+mA, Gear, 0.5 ns limit, with five to seven other runs on the 8-core
+machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Simulated
+     - CPU seconds
+     - Result
+   * - Sparse, 10 ns print step, no limit
+     - 12 us
+     - 76.6 (3.14 ms an iteration)
+     - 7 selector faults
+   * - KLU, 10 ns print step, no limit
+     - 12 us
+     - 50.5 (2.39 ms an iteration)
+     - 7 selector faults
+   * - KLU, 0.5 ns limit
+     - 30 us
+     - 490
+     - 0.0722 %, 92.70 %, 696 kHz, 0 faults
+   * - KLU and bypass = 1, 0.5 ns limit
+     - 30 us
+     - 360
+     - 0.0720 %, 92.71 %, 693 kHz, 0 faults
+
+Bypass skips the evaluation of a device whose terminal voltages have not
+moved since the last iteration. It leaves the figures within their
+noise here and saves a quarter of the time, so the converter benches use
+it. The block benches keep it off.
+
+Selector faults at ff_hot
+-------------------------
+
+The first 6.2 us of vpos at ff_hot, code 5, rerun with only the step limit
+changed (KLU, bypass). A fault here is the pulse on q_clk or q_vco at a
+falling clock edge described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - Simulated
+     - CPU seconds
+     - Faults
+   * - 0.5 ns
+     - 30 us
+     - 402
+     - 13 (6 in the first 6.2 us)
+   * - 0.35 ns
+     - 6.2 us
+     - 92.6
+     - 0
+   * - 0.25 ns
+     - 6.2 us
+     - 125
+     - 0
+   * - 0.1 ns
+     - 3.2 us
+     - 134
+     - 0
+
+A tighter charge tolerance is no substitute: with chgtol = 1e-17 and no
+limit (KLU), vpos took 460 s at tt with 2 faults, 502 s at ff_hot with 6
+and 311 s at ss_cold with 2, and load5 took 347 s at tt with 4.
 
 Step limit and integration settings
 -----------------------------------
 
-Each row below is the vpos bench at tt, code 5, 20 mA (the first row is the
+These runs were made before KLU and bypass, with Sparse. Each row below is the vpos bench at tt, code 5, 20 mA (the first row is the
 first 6 us of load50), rerun by hand from the deck that ``signoff sim``
 wrote, with only the settings changed. Seconds
 are ngspice's own analysis time with at most four other runs on the 8-core

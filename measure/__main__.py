@@ -4,7 +4,7 @@ import argparse
 import os
 import sys
 
-from . import converter, logic
+from . import converter, logic, stress
 from .waves import WaveError, read_wrdata
 
 CONVERTER_VECTORS = ("time", "on", "vpos", "vcap", "vbat", "ibat", "vdd", "ivdd", "iload", "vnom")
@@ -29,6 +29,10 @@ def run_converter(arguments):
     waves = read_wrdata(waves_path(arguments), CONVERTER_VECTORS)
     if all(name in waves for name in SELECTOR_VECTORS):
         show({"selector_faults": converter.selector_faults(waves)})
+    if all(f"zcd_{net}" in waves for net in stress.zcd_nodes()):
+        volts, device, terminals = stress.largest_terminal_voltage(waves)
+        show({"zcd_vmax_v": volts, "zcd_vmax_over_vdd_v": volts - float(waves["vdd"].max())})
+        print(f"zcd_vmax_device: {device} {terminals}")
     figures = converter.converter_figures(waves, arguments.cout)
     if arguments.only:
         figures = {name: figures[name] for name in arguments.only.split(",")}

@@ -8,7 +8,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, ROOT)
 
-from measure import converter, logic  # noqa: E402
+from measure import converter, logic, stress  # noqa: E402
 from measure.converter import MeasureError  # noqa: E402
 from measure.waves import WaveError, read_wrdata  # noqa: E402
 
@@ -194,3 +194,32 @@ def test_selector_fall_without_clear():
 
 def test_selector_missed_edge():
     assert converter.selector_faults(selector_waves(missed_edge=2.5e-6)) == 1
+
+
+# stress on the ZCD's 1.8 V devices
+def zcd_waves(sw_c_low):
+    time = np.linspace(0.0, 1e-6, 101)
+    waves = {"time": time, "vdd": np.full_like(time, 1.8)}
+    for net in stress.zcd_nodes():
+        waves[f"zcd_{net}"] = np.full_like(time, 0.9)
+    waves["zcd_sw_c"] = np.where(time > 0.5e-6, sw_c_low, 0.0)
+    return waves
+
+
+def test_zcd_stress_finds_the_negative_clamp_node():
+    volts, device, terminals = stress.largest_terminal_voltage(zcd_waves(-0.5))
+    assert volts == pytest.approx(1.4)
+    assert device == "XMS"
+    assert terminals == "gate-source"
+
+
+def test_zcd_stress_reads_half_the_rail_when_nothing_swings():
+    volts, _, _ = stress.largest_terminal_voltage(zcd_waves(0.0))
+    assert volts == pytest.approx(0.9)
+
+
+def test_zcd_stress_needs_every_net():
+    waves = zcd_waves(0.0)
+    del waves["zcd_sm"]
+    with pytest.raises(KeyError):
+        stress.largest_terminal_voltage(waves)
