@@ -195,9 +195,10 @@ Selector flops set without a clock edge
    The Schmitt restore stage with 0.3 ns CKV edges did not remove it. A
    tighter charge tolerance (chgtol = 1e-17) and trapezoidal integration left
    such faults too. Every converter bench now runs Gear integration with a
-   0.5 ns step limit and prints selector_faults, the count of q_clk and q_vco
-   edges that do not follow their clock or clear. The pairs of runs behind
-   the limit are in the simulation cost document.
+   step limit (0.35 ns since the ff_hot case below) and prints
+   selector_faults, the count of q_clk and q_vco edges that do not follow
+   their clock or clear. The pairs of runs behind the limit are in the
+   simulation cost document.
 
 Selector flop glitches at ff_hot
    With the 0.5 ns step limit, the flop on CLK pulsed for 0.3 ns at most
@@ -237,7 +238,8 @@ VE jumps at the start of a run
    released the 15 uA sink pulled VE down by up to 0.4 V through the 0.5 pF
    C2. The type-II network then carried that kick for tens of
    microseconds. The benches now start enabled, with n1 held at the level
-   that carries the sink current (1.138 V at tt, the same for every code)
+   that carries the sink current (0.815, 1.138 and 1.433 V at ss_cold, tt
+   and ff_hot, within 6 mV for every code and load)
    and the latch and the flops held in the state after a finished cycle, so
    VE moves by under 10 mV at the start.
 

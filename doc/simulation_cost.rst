@@ -146,7 +146,7 @@ counted on the flop outputs alone, so runt q_vco pulses are not in them.
      - 40 us
      - 419
      - 5
-   * - Gear, 0.5 ns limit (the benches)
+   * - Gear, 0.5 ns limit (the benches before KLU and bypass)
      - 40 us
      - 513
      - 0

@@ -71,7 +71,7 @@ make            # runs the converter at the typical corner, three runs side by s
 make test       # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 6 to 15 CPU minutes with the 0.5 ns step limit that the selector flops need (see the simulation cost document), so `make` takes about 15 minutes and the whole sign-off about an hour on 8 cores. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 5 to 12 CPU minutes with the 0.35 ns step limit that the selector flops need (see the simulation cost document), so `make` takes about 12 minutes and the whole sign-off about an hour on 8 cores. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The sense core (isense_core) is drawn by `layout/isense_core.tcl` from the kit's device generators. `make layout` writes build/layout/isense_core.gds, which every converter bench simulates through its extracted netlist (capacitance only), and `make picture` redraws doc/layout.png from it with KLayout's Python module (`$PYTHON_EXE`). signoff/isense_core.toml signs the core off on its own, with DRC, LVS, the comparator delay on the extracted netlist and a planted layout fault.
 
