@@ -209,7 +209,10 @@ Selector flop glitches at ff_hot
    set the latch, so load50 ran at 1190 kHz at ff_hot. In the first 6.2 us
    of vpos at ff_hot the 0.5 ns run counted 6 selector faults, and runs with
    0.35 and 0.25 ns limits (and 0.1 ns over 3.2 us) counted none. The
-   benches now use 0.35 ns.
+   benches now use 0.35 ns. In the CI run every vpos and load5 run at every
+   corner had no fault, but load50 at ff_hot still had 3 in 30 us (q_vco
+   falling at two falling CLK edges, a rising CLK edge missed) and ran at
+   909 kHz. This is open.
 
 Set pulse cut short by its own clear
    The selector clear came from set itself, so the flop that caused the set

@@ -195,8 +195,15 @@ change (the CI run).
        constant, so corner and mismatch runs did not settle.
      - serious
      - C1 25 pF (zero 4.2 kHz, hand margin about 50 degrees at 5 mA, see the
-       loop compensation document). VE and VPOS precharged per corner.
-     - Converter rows at every corner in the CI run: at tt every run settles except vpos codes 6 and 7 (drift 0.51 and 0.56 mV in 30 us) and load50 (1.6 mV); 2 of 8 vpos and 5 of 8 load5 mismatch samples settle; the ss_cold and ff_hot runs do not, because their precharges came from runs that had not settled and ff_hot has selector faults. Open.
+       loop compensation document). VE and VPOS precharged per corner and
+       code.
+     - Converter rows at every corner in the CI run, with the benches now
+       starting enabled in the state between two cycles (EA output gate,
+       latch and flops held, VPOS and VE 0.5 us before a set): 23 of the 24
+       vpos runs at the three corners settle within 30 us (ss_cold code 0
+       drifts 0.57 mV), load50 settles at tt and ss_cold, load5 at tt. Of
+       the mismatch samples, 2 of 8 vpos and 3 of 8 load5 settle, as each
+       starts from the nominal working point. Open.
    * - F2
      - ZCD trip spread -19.7 to +8.1 mA over eight samples.
      - serious
@@ -217,12 +224,12 @@ change (the CI run).
      - serious
      - The pmos_ron and nmos_ron rows now run at every corner. The switches
        and driver are unchanged.
-     - power_ron: PMOS 0.433 / 0.469 / 0.464 ohm and NMOS 0.331 / 0.374 /
-       0.396 ohm at ss_cold / tt / ff_hot against 0.45 and 0.35. Missed at tt
-       and ff_hot (signoff sim). In the CI run the two rows give no figure,
-       because the power_ron deck never uses {vdd} and the rows do not yet
-       say so in a reason. Listed as pending. The hot low-battery crossing
-       and R4 there are not run.
+     - power_ron, now driving the switches through the driver from the core
+       rail, in the CI run: PMOS 0.434 / 0.469 / 0.464 ohm and NMOS 0.331 /
+       0.375 / 0.396 ohm at ss_cold / tt / ff_hot against 0.45 and 0.35,
+       missed at tt and ff_hot. make crossings: 0.618 / 0.499 ohm at
+       ss_hot_3v3 (the hot low-battery case). R4 at ss_hot_3v3 is not run.
+       Listed as pending.
    * - F5
      - The VCO folded back at ss_cold.
      - serious
@@ -237,7 +244,11 @@ change (the CI run).
        clocks with 0.5 ns edges; selector clear from the latch. The cause
        was found in the integration (see the design notes), and a 0.5 ns
        limit stays, backed by the runs in the simulation cost document.
-     - selector_faults in every converter run of the CI run: 0 in every tt vpos code and tt load5, 2 in tt load50, 0 at ss_cold, 6 to 35 at ff_hot. Open at ff_hot.
+     - selector_faults in every converter run of the CI run, with a 0.35 ns
+       limit (the 0.5 ns limit let D race through a flop at falling clock
+       edges at ff_hot, see the design notes): 0 in every vpos and load5 run
+       at every corner and in load50 at tt and ss_cold; 3 in load50 at
+       ff_hot. Open at ff_hot, 50 mA.
    * - F7
      - pfet_01v8 0.42/20 um had a fatal model error at ss_cold.
      - not rated serious
@@ -253,8 +264,10 @@ change (the CI run).
      - Negative clamp diodes, cascoded loads, a native device and filter
        capacitors.
      - zcd_trip prints zcd_vmax_v: 1.83 V (tt), 1.93 V (ss_cold), 2.02 V
-       (ff_hot, where the rail itself is 1.98 V, listed as pending). The
-       same figure over a converter run at ff_hot is not measured yet.
+       (ff_hot). Every converter bench now prints the same figure over its
+       run. In the CI run it reads 1.833 V at tt and 1.672 to 1.682 V at
+       ss_cold, and 2.012 to 2.013 V at ff_hot (XIG_N drain-source), which is
+       the 1.98 V rail and its switching noise, not SW below ground (F10).
    * - F9
      - Rs was mostly contact head.
      - not rated serious

@@ -161,8 +161,9 @@ Runs and minutes
 ----------------
 
 The table gives the runs of one whole ``signoff run`` and ngspice's own
-analysis time per run, from the CI run at the end of the last change (8
-cores, eight runs at a time). Block benches take under 0.2 minutes each.
+analysis time per run, from the CI run at the end of this change (KLU,
+bypass, 0.35 ns limit, 8 cores, eight runs at a time). Block benches take
+under 0.2 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -170,38 +171,43 @@ cores, eight runs at a time). Block benches take under 0.2 minutes each.
    * - Bench
      - Simulated time
      - Runs
-     - Minutes a run (mean)
+     - Minutes a run (mean, range)
      - Minutes in all
    * - vpos
      - 30 us
      - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 9.4
-     - 301
+     - 10.5 (8.6 to 12.4)
+     - 336
    * - load5
      - 50 us
      - 11 (3 corners, 8 mismatch samples)
-     - 12.0
-     - 132
-   * - load5_forced
-     - 40 us
-     - 3
-     - 12.7
-     - 38
+     - 14.2 (12.3 to 15.9)
+     - 156
    * - load50
      - 30 us
      - 3
-     - 10.6
-     - 32
+     - 11.6 (11.4 to 11.8)
+     - 35
+   * - load5_forced
+     - 30 us
+     - 3
+     - 9.3 (8.9 to 9.5)
+     - 28
    * - quiescent, logic_set and the block benches, the planted fault
      - under 2 us, or AC and DC
      - about 45
      - under 1.5
      - about 10
 
-The converter runs add to about 503 CPU minutes. The whole ``.ci/run``
-took 73 minutes of wall time on 8 cores. On 2 cores the same work would take
-about 4.3 hours, so CI misses its 2-core bound of 120 minutes and each
-converter transient misses the aim of 3 CPU minutes (listed as pending).
+The converter runs add to 555 CPU minutes, and the whole ``.ci/run`` used
+566 CPU minutes (user time) and 75 minutes of wall time on 8 cores. On 2
+cores the same work would take about 4.7 hours. The 0.35 ns limit costs 1.4
+times the steps of the 0.5 ns one and took back what KLU and bypass saved,
+so a converter transient still costs three to five times the aim of 3 CPU
+minutes and CI misses its 2-core bound of 120 minutes (listed as pending).
+In exchange, no vpos run at any corner has a selector fault. That all but
+one of the 24 vpos corner runs settle within 30 us comes from the new start
+of the benches (see the design notes), not from the limit.
 
-The review benches (``make review``) and the sweep (``make sweep``) are not
-part of CI.
+The review benches (``make review``), the sweep (``make sweep``) and the
+crossings (``make crossings``) are not part of CI.
