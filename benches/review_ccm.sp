@@ -12,7 +12,7 @@ akispwm at 50 mA near the DCM boundary
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
 * limit the step for the selector flops, as in the steady-state benches
 .option method=gear bypass=1
-.tran 0.35n {tstop}
+.tran 1n {tstop}
 
 * il is the inductor's terminal current, core-loss resistor included
 .control

@@ -23,7 +23,7 @@ vtarget target 0 pwl(0 {2.0 + 0.1 * code} {tdown} {2.0 + 0.1 * code} {tdown + 2n
 .ic v(vpos)={2.0 + 0.1 * code + iload * tfirst / 10u} v(vcap)={2.0 + 0.1 * code + iload * tfirst / 10u} v(xdut.ve)={ve0}
 * limit the step for the selector flops, as in the steady-state benches
 .option method=gear bypass=1
-.tran 0.35n {tstop}
+.tran 1n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin target
 run

@@ -12,7 +12,7 @@ akispwm enable after 50 us low at 5 mA
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
 * limit the step for the selector flops, as in the steady-state benches
 .option method=gear bypass=1
-.tran 0.35n {tstop}
+.tran 1n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin en vnom
 run

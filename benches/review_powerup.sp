@@ -74,7 +74,7 @@ spreset vdd_pin xdut.xlogic.q preset_ctl 0 preset_switch
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code}
 * limit the step for the selector flops, as in the steady-state benches
 .option method=gear bypass=1
-.tran 0.35n {tstop}
+.tran 1n {tstop}
 
 * il is the inductor's terminal current, core-loss resistor included
 .control

@@ -17,7 +17,7 @@ istep load_node 0 pwl(0 0 {tstep} 0 {tstep + 1u} {iload_high - iload})
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
 * limit the step for the selector flops, as in the steady-state benches
 .option method=gear bypass=1
-.tran 0.35n {tstop}
+.tran 1n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin viload#branch vnom
 run

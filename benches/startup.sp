@@ -1,4 +1,6 @@
 startup bias, bias_ok and VCO on a VDD ramp
+* the logic block, for its flip-flop as the load
+.include cells/spwm_logic.sp
 
 * Ramp the core rail from 0 in 10 us through the pin network
 Vdd vdd_src 0 PWL(0 0 1u 0 11u {vdd})
@@ -32,7 +34,7 @@ Cok bias_ok 0 25f
 
 * Load CKV with a flip-flop clock pin and wire
 Cckv ckv 0 22f
-Xff ckv 0 vdd 0 0 vdd vdd ff_q sky130_fd_sc_hd__dfrtp_1
+Xff vdd 0 ckv 0 vdd vdd ff_q ff_qn spwm_dff
 
 .option method=gear
 .control

@@ -2,7 +2,19 @@
 * The first set comes at the first CLK edge, 0.5 us in, so VPOS (dvpos from the code) and VE start
 * at their settled levels 0.5 us before a set.
 .param vstart = {2.0 + 0.1 * code + dvpos}
-.ic v(vpos)={vstart} v(vcap)={vstart} v(xdut.ve)={ve0}
+.ic v(vpos)={vstart} v(vcap)={vstart}
+
+* VE starts at the run's own VC0 plus the corner's step ve0 - vc0_0
+* Over the eight mismatch samples VE spreads by 90 mV, and its shift follows the
+* sample's shift of VC0 in the operating point (about 1.1 times it, within 5 mV).
+* A switch holds VE there through the operating point and opens at 2 ns. vc0_0
+* is VC0 in the operating point at each corner (ss_cold, ff_hot, tt), the same for
+* every code and load within 0.01 mV (signoff sim ... --at tstop=2e-8, VC0 printed).
+.param vc0_0 = {vdd < 1.7 ? 0.1468 : vdd > 1.9 ? 0.2711 : 0.2032}
+bve0 ve_start 0 v = v(xdut.vc0) + {ve0 - vc0_0}
+sve0 ve_start xdut.ve ve_hold 0 ve_switch
+vve_hold ve_hold 0 pwl(0 1 1n 1 2n 0)
+.model ve_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * Start enabled, in the state between two cycles
 * The operating point holds EN high, so the EA is not parked. Its output stage gate n1 is
@@ -16,20 +28,23 @@
 .param n1_0 = {vdd < 1.7 ? 0.815 : vdd > 1.9 ? 1.433 : 1.138}
 .ic v(xdut.xea.n1)={n1_0}
 .ic v(xdut.xlogic.q)=0 v(xdut.xlogic.q_n)={vdd}
-.ic v(xdut.xlogic.xffclk.a_1108_47)=0 v(xdut.xlogic.xffclk.a_1283_21)={vdd}
-.ic v(xdut.xlogic.xffvco.a_1108_47)=0 v(xdut.xlogic.xffvco.a_1283_21)={vdd}
-.ic v(xdut.xlogic.xfft1.a_1108_47)=0 v(xdut.xlogic.xfft1.a_1283_21)={vdd}
-.ic v(xdut.xlogic.xfft2.a_1108_47)=0 v(xdut.xlogic.xfft2.a_1283_21)={vdd}
-.ic v(xdut.xlogic.xffzc.a_1429_21)={vdd} v(xdut.xlogic.xffzc.a_1255_47)=0
+.ic v(xdut.xlogic.q_clk)=0 v(xdut.xlogic.q_clk_n)={vdd}
+.ic v(xdut.xlogic.q_vco)=0 v(xdut.xlogic.q_vco_n)={vdd}
+.ic v(xdut.xlogic.q_t1)=0 v(xdut.xlogic.q_t1_n)={vdd}
+.ic v(xdut.xlogic.q_t2)=0 v(xdut.xlogic.q_t2_n)={vdd}
+.ic v(xdut.xlogic.q_zc)={vdd} v(xdut.xlogic.q_zc_n)=0
 .ic v(xdut.xvco.ring_1)=0 v(xdut.xvco.ring_2)={vdd} v(xdut.xvco.ring_3)=0
 .ic v(xdut.xvco.ring_4)={vdd} v(xdut.xvco.ring_5)={vdd}
 
-* Gear with a 0.35 ns step limit keeps the selector flops honest
-* In longer steps Newton's method can leave a flop in its other stable state, and at
-* ff_hot a 0.5 ns step lets D race through a flop at the falling clock edge after a
-* clear. KLU and device bypass cut the cost of each step.
+* Gear with a 1 ns step limit keeps the flip-flops honest
+* In longer steps a flip-flop or latch of the logic could change state with no
+* input moving: Newton's method converged there, and the truncation-error
+* control accepted the step, because so little charge moved. With the NAND
+* flip-flops and their node capacitors of the logic, runs with a 2 ns limit had
+* one such fault in six, and runs with 1 and 1.5 ns none; the pairs are in the
+* simulation cost document. KLU and device bypass cut the cost of each step.
 .option method=gear klu bypass=1
-.tran 0.35n {tstop}
+.tran 1n {tstop}
 
 .control
 save xdut.on xdut.ve vpos vcap vbat_pin vibat#branch vdd_pin vivdd#branch viload#branch vnom

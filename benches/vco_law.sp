@@ -1,4 +1,6 @@
 vco_law
+* the logic block, for its flip-flop as the load
+.include cells/spwm_logic.sp
 
 * core rail, sensed at the VCO pin
 VDD vdd_src 0 {vdd}
@@ -23,7 +25,7 @@ XVCO vdd_vco 0 ve vc0 en ckv ib vco
 
 * flip-flop clock pin and wire
 CCKV ckv 0 22f
-XFF ckv 0 vdd 0 0 vdd vdd ff_q sky130_fd_sc_hd__dfrtp_1
+XFF vdd 0 ckv 0 vdd vdd ff_q ff_qn spwm_dff
 
 .save v(vdd) v(ckv) i(VIQ)
 .option method=gear

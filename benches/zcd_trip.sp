@@ -1,4 +1,6 @@
 zcd_trip
+* the logic block, for its flip-flop as the load
+.include cells/spwm_logic.sp
 
 * battery and core rail
 VBAT bat 0 {vbat}
@@ -26,10 +28,10 @@ XPWR vb 0 sw gp gn power_stage
 XZCD vdd 0 sw 0 lson zc ib zcd
 CZC zc 0 20f
 
-* load ZC with the logic's ZC flop, cleared at the start
+* load ZC with the logic's ZC flip-flop (spwm_dff), cleared at the start
 VCLR clr_src 0 pwl(0 0 10n 0 11n {vdd})
 RCLR clr_src clr_b 1k
-XFZC zc vdd clr_b vdd 0 0 vdd vdd q_zc q_zc_b sky130_fd_sc_hd__dfbbp_1
+XFZC vdd 0 zc vdd clr_b vdd q_zc q_zc_b spwm_dff
 
 * inductor with core loss, output capacitor precharged to VPOS
 VIL sw sw_l 0

@@ -24,15 +24,15 @@ xclr q_edge BLANK disable VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor3_1
 xsetn q_edge BLANK VSS VSS VDD VDD set_b sky130_fd_sc_hd__nor2_1
 
 * selector flip-flops, D tied high
-xffclk CLK VDD clear_b VSS VSS VDD VDD q_clk sky130_fd_sc_hd__dfrtp_1
-xffvco CKV VDD clear_b VSS VSS VDD VDD q_vco sky130_fd_sc_hd__dfrtp_1
+xffclk VDD VSS CLK VDD clear_b VDD q_clk q_clk_n spwm_dff
+xffvco VDD VSS CKV VDD clear_b VDD q_vco q_vco_n spwm_dff
 xforce q_vco FORCE_PWM VSS VSS VDD VDD q_vco_eff sky130_fd_sc_hd__or2_1
 
 * DCM guard: zero crossing seen, or two CLK edges since the set
 * The ZC flop is preset while parked, so the first cycle after enable may start at once.
-xffzc ZC VDD set_b en_int VSS VSS VDD VDD q_zc q_zc_n sky130_fd_sc_hd__dfbbp_1
-xfft1 CLK VDD clear_b VSS VSS VDD VDD q_t1 sky130_fd_sc_hd__dfrtp_1
-xfft2 CLK q_t1 clear_b VSS VSS VDD VDD q_t2 sky130_fd_sc_hd__dfrtp_1
+xffzc VDD VSS ZC VDD set_b en_int q_zc q_zc_n spwm_dff
+xfft1 VDD VSS CLK VDD clear_b VDD q_t1 q_t1_n spwm_dff
+xfft2 VDD VSS CLK q_t1 clear_b VDD q_t2 q_t2_n spwm_dff
 xzcdone q_zc q_t2 VSS VSS VDD VDD zc_done sky130_fd_sc_hd__or2_1
 
 * set: both clocks seen, cycle ended, and VE above VC0 (comparator low)
@@ -45,6 +45,9 @@ xreset CMP blank_n disable VSS VSS VDD VDD reset sky130_fd_sc_hd__a21o_1
 * reset-dominant latch
 xlatchq reset q_n VSS VSS VDD VDD q sky130_fd_sc_hd__nor2_1
 xlatchqn set q VSS VSS VDD VDD q_n sky130_fd_sc_hd__nor2_1
+* about 38 fF on each latch node, as in spwm_dff
+XCLQ q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCLQN q_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xonbuf q VSS VSS VDD VDD ON sky130_fd_sc_hd__buf_2
 
 * low side on after the high side until the zero crossing
@@ -60,3 +63,31 @@ xsel5 DIM_P1 DIM_P2 DIM_P0 VSS VSS VDD VDD SEL5 sky130_fd_sc_hd__and3b_1
 xsel6 DIM_P0 DIM_P2 DIM_P1 VSS VSS VDD VDD SEL6 sky130_fd_sc_hd__and3b_1
 xsel7 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__and3_1
 .ends spwm_logic
+
+* spwm_dff: positive-edge D flip-flop of six NAND gates, clear RB and preset SB active low
+* It stands in for the kit's dfrtp and dfbbp, whose master and slave are held
+* through transmission gates and clocked keepers on nodes of 1 to 3 fF. In the
+* converter runs a time step of 1 to 10 ns that ended near an edge elsewhere
+* could leave such a node, or a latch, in its other state, because so little
+* charge moved that the simulator's truncation-error control did not see it.
+* Here every node is a static gate output: n1/n2 and n3/n4 are the input
+* latches, Q/QB the output latch.
+.subckt spwm_dff VDD VSS CLK D RB SB Q QB
+xn1 SB n4 n2 VSS VSS VDD VDD n1 sky130_fd_sc_hd__nand3_1
+xn2 n1 CLK RB VSS VSS VDD VDD n2 sky130_fd_sc_hd__nand3_1
+xn3 n2 CLK n4 VSS VSS VDD VDD n3 sky130_fd_sc_hd__nand3_1
+xn4 n3 D RB VSS VSS VDD VDD n4 sky130_fd_sc_hd__nand3_1
+xq SB n2 QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand3_1
+xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
+* about 38 fF on every node (MIM, 4 um by 4 um): a change of state moves about
+* 70 fC, which the step control sees, and the latches hold against coupled
+* charge. At most about 0.8 uW a flop at 1 MHz; parked, only n3 of the three
+* flops on CLK toggles, about 0.4 uW in all.
+XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+.ends spwm_dff
+

@@ -195,7 +195,8 @@ Selector flops set without a clock edge
    The Schmitt restore stage with 0.3 ns CKV edges did not remove it. A
    tighter charge tolerance (chgtol = 1e-17) and trapezoidal integration left
    such faults too. Every converter bench now runs Gear integration with a
-   step limit (0.35 ns since the ff_hot case below) and prints
+   step limit (0.35 ns after the ff_hot case below, 1 ns since the NAND
+   flip-flops of the entry after it) and prints
    selector_faults, the count of q_clk and q_vco edges that do not follow
    their clock or clear. The pairs of runs behind the limit are in the
    simulation cost document.
@@ -205,14 +206,31 @@ Selector flop glitches at ff_hot
    falling CLK edges at ff_hot, and the flop on CKV at some falling CKV
    edges. After a clear while its clock is high, the master of a dfrtp
    changes state at the falling edge, and with steps of 0.2 to 0.4 ns the
-   simulator lets D race through the slave before it closes. The pulse could
-   set the latch, so load50 ran at 1190 kHz at ff_hot. In the first 6.2 us
-   of vpos at ff_hot the 0.5 ns run counted 6 selector faults, and runs with
-   0.35 and 0.25 ns limits (and 0.1 ns over 3.2 us) counted none. The
-   benches now use 0.35 ns. In the CI run every vpos and load5 run at every
-   corner had no fault, but load50 at ff_hot still had 3 in 30 us (q_vco
-   falling at two falling CLK edges, a rising CLK edge missed) and ran at
-   909 kHz. This is open.
+   simulator let D race through the slave before it closed. The pulse could
+   set the latch, so load50 ran at 1190 kHz at ff_hot. A 0.35 ns limit left
+   load50 at ff_hot with 3 faults in the CI run (909 kHz). Fixed with the
+   entry below: with the NAND flip-flops and a 1 ns limit, load50 at ff_hot
+   runs at 1000 kHz with no fault.
+
+Logic flip-flops changed state with no input moving
+   Traced in vpos at tt (code 5, no step limit, dfrtp selector flops): at
+   5.971 us a 0.82 ns step that followed a 10 ns step turned over the master
+   of the flop on CLK (held, CLK high) and the slave of the flop on CKV
+   (held, CKV low) at once, 7 ns before the next CKV edge, while no input of
+   either flop moved. Newton's method converged in that step (raising the
+   iteration limit from 10 to 50 gave the same run), and the truncation-error
+   control accepted it, because the nodes that moved hold under 3 fC. Any
+   latch of nodes that small can land in its other state while Newton's
+   iterates swing elsewhere in the circuit; feeding D from the clock inverted
+   and delayed, turning bypass off or switching to trapezoidal integration
+   (which rang to over 25 V on the ZCD nets) did not remove it. The selector,
+   timeout and zero-current flops are now spwm_dff, a six-NAND flip-flop of
+   static gates with about 38 fF on every node, and the set latch has the
+   same capacitors. Over 30 us runs without a limit this cut the faults from
+   17 to 3 (vpos at tt) and from 80 to 12 (load50 at ff_hot, with the NAND
+   flops before the capacitors 20); with a 2 ns limit one run in six had one
+   fault, and with 1.5 and 1 ns none. The converter benches use 1 ns. The
+   runs are listed in the simulation cost document.
 
 Set pulse cut short by its own clear
    The selector clear came from set itself, so the flop that caused the set
@@ -253,6 +271,27 @@ Start-up sag in the converter benches
    above its code by the charge the load takes before the first set, and the
    ring now starts one stage before its CKV edge, so the first set comes at
    the first CLK edge (0.5 us).
+
+Mismatch samples started from the nominal VE
+   Each mismatch sample started with VE at the nominal working point, but the
+   samples' VE spreads over 90 mV, and the loop's slow root (R2 C1, about
+   38 us) carried the difference through the run: in the CI run 6 of 8 vpos
+   samples and 5 of 8 load5 samples drifted 0.5 to 3 mV. In an operating
+   point of each sample, VC0 moves by -40 to +37 mV, and the settled VE moves
+   by about 1.1 times as much, within 5 mV. The benches now hold VE through
+   the operating point at the run's own VC0 plus the corner's step, and
+   release it at 2 ns. All eight samples of vpos at code 0 then settled
+   (drift -0.47 to +0.19 mV; signoff sim signoff/akispwm.toml vpos --corner
+   tt --at dim=0 --samples 8).
+
+Slow settling at ss_cold and ff_hot
+   The load5 precharges at ss_cold and ff_hot were estimates, and load5 ran
+   away at ss_cold when VPOS started 14 mV high: the EA pulled VE down to
+   0.25 V, the VCO fell to 86 kHz and the run recovered over tens of
+   microseconds. A VPOS precharge off by 1 mV kicks VE by about 2.5 mV in
+   the first period, which the slow root then carries. The precharges now
+   come from runs at each corner, each started from where the run before was
+   heading, until the run settled from them.
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with

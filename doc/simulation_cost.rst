@@ -2,10 +2,117 @@ Simulation cost
 ===============
 
 Every bench runs one ngspice process on one thread, with the KLU sparse
-solver. The converter benches use Gear integration with a 0.35 ns step
+solver. The converter benches use Gear integration with a 1 ns step
 limit, device bypass and the default truncation tolerances (trtol = 7,
-chgtol = 1e-14). The limit is there for the selector flops (see the design
-notes), and the runs below back it.
+chgtol = 1e-14). The limit is there for the flip-flops and latches of the
+logic (see the design notes), and the runs below back it.
+
+Flip-flops and step limit
+-------------------------
+
+Each row is one full run of a converter bench with ``signoff sim`` (30 us,
+KLU, bypass), changed only as the row says, with five to seven other runs on
+the 8-core machine. CPU seconds are ngspice's analysis time and vary by about
+a third with the load on the machine; the Newton iterations do not. A fault
+is a q_clk or q_vco edge that follows neither its clock nor its clear
+(selector_faults). "dfrtp" is the logic before this change, "NAND" the
+spwm_dff flip-flops without node capacitors, "NAND + C" with them (the
+product).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic, settings
+     - Bench, corner
+     - Iterations
+     - CPU seconds
+     - Faults, result
+   * - dfrtp, no limit
+     - vpos code 5, tt / ss_cold / ff_hot
+     - 69 600 / 69 900 / 78 400
+     - 88 / 86 / 102
+     - 17 / 17 / 18, none settled
+   * - dfrtp, no limit
+     - load50, tt / ff_hot
+     - 109 600 / 108 800
+     - 138 / 144
+     - 39 / 80, neither settled
+   * - dfrtp, chgtol = 1e-16, no limit
+     - vpos code 5 tt; load50 ff_hot
+     - 154 800; 209 800
+     - 171; 237
+     - 4; 17
+   * - dfrtp, 1 ns limit
+     - vpos code 5 tt; load50 ff_hot
+     - 134 200; 154 300
+     - 147; 170
+     - 12; 14
+   * - dfrtp, D from the clock delayed, no limit
+     - vpos code 5 tt / ss_cold; load50 ff_hot
+     - 72 500 / 65 000; 114 600
+     - 74 / 67; 115
+     - 19 / 16; 19
+   * - the same, bypass off
+     - vpos code 5 tt; load50 ff_hot
+     - 71 300; 114 300
+     - 114; 183
+     - 13; 23
+   * - the same, 2 ns limit
+     - vpos code 5 tt; load50 ff_hot
+     - 95 300; 120 100
+     - 154; 193
+     - 9; 16
+   * - the same, trapezoidal, no limit
+     - vpos code 5 tt / ss_cold / ff_hot; load50 ff_hot
+     - 42 000 to 72 700
+     - 60 to 111
+     - 6 to 29; ZCD nets ring to 25 to 37 V
+   * - NAND, no limit
+     - vpos code 5 tt / ss_cold / ff_hot
+     - 73 300 / 69 900 / 69 100
+     - 99 / 96 / 97
+     - 11 / 30 / 17
+   * - NAND, no limit
+     - load50 tt / ff_hot; load5 tt
+     - 110 900 / 84 300; 63 100
+     - 145 / 119; 95
+     - 26 / 20; 2
+   * - NAND + C, no limit
+     - vpos code 5 tt / ss_cold; load50 ff_hot
+     - 84 900 / 77 900; 86 600
+     - 115 / 112; 131
+     - 3 / 11; 12
+   * - NAND + C, 2 ns limit
+     - vpos code 5 tt / ss_cold / ff_hot
+     - 113 100 / 113 700 / 107 200
+     - 255 / 300 / 306
+     - 0 / 0 / 0, all settled
+   * - NAND + C, 2 ns limit
+     - vpos code 0 ss_cold / ff_hot; load50 tt / ff_hot; load5 tt
+     - 111 400 / 104 300; 144 600 / 139 200; 116 000
+     - 311 / 331; 396 / 415; 368
+     - 0 / 0; 0 / 1; 0
+   * - NAND + C, 1.5 ns limit
+     - vpos code 5 tt / ss_cold; load50 ff_hot
+     - 122 900 / 123 100; 145 800
+     - 295 / 292; 332
+     - 0 / 0; 0
+   * - NAND + C, 1 ns limit (the benches)
+     - vpos code 5 tt / ss_cold / ff_hot; load50 ff_hot
+     - 137 200 / 145 200 / 138 400; 170 200
+     - 242 / 266 / 352; 324
+     - 0 / 0 / 0; 0
+   * - NAND + C, 0.7 ns limit
+     - vpos code 5 tt / ss_cold; load50 ff_hot
+     - 160 900 / 168 200; 194 900
+     - 317 / 332; 422
+     - 0 / 0; 0
+
+For comparison, the CI run with the dfrtp logic and a 0.35 ns limit took
+236 400 iterations and 421 s for vpos at tt, code 5. The 1 ns limit takes
+about 60 % of those iterations. A run without a limit takes about 70 000
+to 85 000, but the logic still fails there; those runs also read the ZCD
+nets 0.2 to 0.3 V higher than the runs with a limit.
 
 Solver and device bypass
 ------------------------
