@@ -41,7 +41,7 @@ vve_hold ve_hold 0 pwl(0 1 1n 1 2n 0)
 * input moving: Newton's method converged there, and the truncation-error
 * control accepted the step, because so little charge moved. With the NAND
 * flip-flops and their node capacitors of the logic, runs with a 2 ns limit had
-* one such fault in six, and runs with 1 and 1.5 ns none; the pairs are in the
+* one such fault in one run of eight, and runs with 1 and 1.5 ns none; the pairs are in the
 * simulation cost document. KLU and device bypass cut the cost of each step.
 .option method=gear klu bypass=1
 .tran 1n {tstop}

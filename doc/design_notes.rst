@@ -228,7 +228,7 @@ Logic flip-flops changed state with no input moving
    static gates with about 38 fF on every node, and the set latch has the
    same capacitors. Over 30 us runs without a limit this cut the faults from
    17 to 3 (vpos at tt) and from 80 to 12 (load50 at ff_hot, with the NAND
-   flops before the capacitors 20); with a 2 ns limit one run in six had one
+   flops before the capacitors 20); with a 2 ns limit one run in eight had one
    fault, and with 1.5 and 1 ns none. The converter benches use 1 ns. The
    runs are listed in the simulation cost document.
 

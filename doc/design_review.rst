@@ -126,10 +126,11 @@ First review (R1 to R11)
      - serious
      - Only measured nodes are saved, the output and the EA are precharged,
        and each bench has its minutes.
-     - The cost table in the simulation cost document. In the CI run a
-       converter transient took 9.4 to 12.7 CPU minutes on average and the
-       whole CI 73 minutes on 8 cores (over 4 hours on 2), so both miss their
-       aims. Open.
+     - The cost table in the simulation cost document. In the CI run, with
+       the NAND flip-flops and a 1 ns step limit, a converter transient took
+       4.1 to 8.7 CPU minutes (mean 5.3 for vpos, 8.0 for load5) and the
+       whole CI 318 CPU minutes, 44 minutes on 8 cores (about 2.7 hours on
+       2), against 566 CPU minutes before; both still miss their aims. Open.
 
 Second review (C1 to C3)
 ------------------------
@@ -195,15 +196,14 @@ change (the CI run).
        constant, so corner and mismatch runs did not settle.
      - serious
      - C1 25 pF (zero 4.2 kHz, hand margin about 50 degrees at 5 mA, see the
-       loop compensation document). VE and VPOS precharged per corner and
-       code.
-     - Converter rows at every corner in the CI run, with the benches now
-       starting enabled in the state between two cycles (EA output gate,
-       latch and flops held, VPOS and VE 0.5 us before a set): 23 of the 24
-       vpos runs at the three corners settle within 30 us (ss_cold code 0
-       drifts 0.57 mV), load50 settles at tt and ss_cold, load5 at tt. Of
-       the mismatch samples, 2 of 8 vpos and 3 of 8 load5 settle, as each
-       starts from the nominal working point. Open.
+       loop compensation document). The benches start enabled in the state
+       between two cycles, with VPOS and VE per corner and code from runs at
+       that corner, and VE held through the operating point at the run's own
+       VC0 plus the corner's step (see the design notes).
+     - Converter rows in the CI run: all 24 vpos runs at the three corners,
+       load50, load5 and load5_forced at every corner, and all 8 vpos
+       mismatch samples settle (drift at most 0.48 mV); 4 of 8 load5
+       mismatch samples drift 0.89 to 2.34 mV. Open for the load5 samples.
    * - F2
      - ZCD trip spread -19.7 to +8.1 mA over eight samples.
      - serious
@@ -218,7 +218,9 @@ change (the CI run).
      - vco_law with eight samples: f180 306 to 366 kHz (tt), 383 to 448 kHz
        (ss_cold), 235 to 276 kHz (ff_hot), met. comparator with eight
        samples: trip error sigma 3.4 mV at each corner, worst delay 36 ns,
-       met. fsw_5ma_mismatch in the CI run: 5 of 8 samples settle, and those read 251 to 305 kHz and 90.2 to 90.7 %; 3 give no figure (not settled). Open.
+       met. fsw_5ma_mismatch in the CI run: 4 of 8 samples settle and read
+       252 to 308 kHz and 90.2 to 90.5 %; samples 3, 4, 6 and 8 give no
+       figure (not settled). Open.
    * - F4
      - The on-resistance rows ran only at ss_cold, their best corner.
      - serious
@@ -242,13 +244,15 @@ change (the CI run).
      - serious
      - Schmitt restore stage with 0.27 to 0.42 ns CKV edges; logic bench
        clocks with 0.5 ns edges; selector clear from the latch. The cause
-       was found in the integration (see the design notes), and a 0.5 ns
-       limit stays, backed by the runs in the simulation cost document.
-     - selector_faults in every converter run of the CI run, with a 0.35 ns
-       limit (the 0.5 ns limit let D race through a flop at falling clock
-       edges at ff_hot, see the design notes): 0 in every vpos and load5 run
-       at every corner and in load50 at tt and ss_cold; 3 in load50 at
-       ff_hot. Open at ff_hot, 50 mA.
+       was found in the integration: a latch of nodes under 3 fC could turn
+       over in a converged step with no input moving (see the design notes).
+       The selector, timeout and zero-current flops are now six-NAND
+       flip-flops with about 38 fF on every node, and a 1 ns limit stays,
+       backed by the runs in the simulation cost document.
+     - selector_faults in every converter run of the CI run (1 ns limit): 0
+       in all 46 runs, at every corner and over the mismatch samples; load50
+       at ff_hot runs at 1000 kHz. The runs without a limit still have faults
+       (3 to 12 in 30 us), so the limit is not gone.
    * - F7
      - pfet_01v8 0.42/20 um had a fatal model error at ss_cold.
      - not rated serious
@@ -265,8 +269,8 @@ change (the CI run).
        capacitors.
      - zcd_trip prints zcd_vmax_v: 1.83 V (tt), 1.93 V (ss_cold), 2.02 V
        (ff_hot). Every converter bench now prints the same figure over its
-       run. In the CI run it reads 1.833 V at tt and 1.672 to 1.682 V at
-       ss_cold, and 2.012 to 2.013 V at ff_hot (XIG_N drain-source), which is
+       run. In the CI run it reads 1.826 to 1.834 V at tt, 1.661 to 1.675 V
+       at ss_cold, and 2.011 to 2.013 V at ff_hot (XIG_N drain-source), which is
        the 1.98 V rail and its switching noise, not SW below ground (F10).
    * - F9
      - Rs was mostly contact head.

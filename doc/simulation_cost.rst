@@ -269,8 +269,8 @@ Runs and minutes
 
 The table gives the runs of one whole ``signoff run`` and ngspice's own
 analysis time per run, from the CI run at the end of this change (KLU,
-bypass, 0.35 ns limit, 8 cores, eight runs at a time). Block benches take
-under 0.2 minutes each.
+bypass, NAND flip-flops, 1 ns limit, 8 cores, eight runs at a time). Block
+benches take under 0.2 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -283,38 +283,37 @@ under 0.2 minutes each.
    * - vpos
      - 30 us
      - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 10.5 (8.6 to 12.4)
-     - 336
+     - 5.3 (4.1 to 6.8)
+     - 170
    * - load5
      - 50 us
      - 11 (3 corners, 8 mismatch samples)
-     - 14.2 (12.3 to 15.9)
-     - 156
+     - 8.0 (7.4 to 8.7)
+     - 88
    * - load50
      - 30 us
      - 3
-     - 11.6 (11.4 to 11.8)
-     - 35
+     - 7.4 (6.9 to 7.7)
+     - 22
    * - load5_forced
      - 30 us
      - 3
-     - 9.3 (8.9 to 9.5)
-     - 28
+     - 7.1 (6.4 to 8.0)
+     - 21
    * - quiescent, logic_set and the block benches, the planted fault
      - under 2 us, or AC and DC
      - about 45
      - under 1.5
      - about 10
 
-The converter runs add to 555 CPU minutes, and the whole ``.ci/run`` used
-566 CPU minutes (user time) and 75 minutes of wall time on 8 cores. On 2
-cores the same work would take about 4.7 hours. The 0.35 ns limit costs 1.4
-times the steps of the 0.5 ns one and took back what KLU and bypass saved,
-so a converter transient still costs three to five times the aim of 3 CPU
-minutes and CI misses its 2-core bound of 120 minutes (listed as pending).
-In exchange, no vpos run at any corner has a selector fault. That all but
-one of the 24 vpos corner runs settle within 30 us comes from the new start
-of the benches (see the design notes), not from the limit.
+The converter runs add to 301 CPU minutes, and the whole ``.ci/run`` used
+318 CPU minutes (user time) and 44 minutes of wall time on 8 cores; the two
+CI runs before this change, with the dfrtp logic and the 0.35 ns limit, used
+506 and 566 CPU minutes and 68 and 75 minutes. On 2 cores the same work would take about 2.7 hours, so CI still misses
+its 2-core bound of 120 minutes and a converter transient still costs 1.4 to
+2.9 times the aim of 3 CPU minutes (listed as pending). Every converter run
+of the CI run, at every corner and for every vpos mismatch sample, has no
+selector fault and settles, except four load5 mismatch samples.
 
 The review benches (``make review``), the sweep (``make sweep``) and the
 crossings (``make crossings``) are not part of CI.
