@@ -40,9 +40,9 @@ vve_hold ve_hold 0 pwl(0 1 1n 1 2n 0)
 * In longer steps a flip-flop or latch of the logic could change state with no
 * input moving: Newton's method converged there, and the truncation-error
 * control accepted the step, because so little charge moved. With the NAND
-* flip-flops and their node capacitors of the logic, runs with a 2 ns limit had
-* one such fault in one run of eight, and runs with 1 and 1.5 ns none; the pairs are in the
-* simulation cost document. KLU and device bypass cut the cost of each step.
+* flip-flops and their node capacitors of the logic, one run of eight with a
+* 2 ns limit had one such fault, and runs with 1 and 1.5 ns none; the pairs are
+* in the simulation cost document. KLU and device bypass cut the cost of each step.
 .option method=gear klu bypass=1
 .tran 1n {tstop}
 

@@ -82,8 +82,8 @@ xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 * about 38 fF on every node (MIM, 4 um by 4 um): a change of state moves about
 * 70 fC rather than 3, and the latches hold against coupled charge. With them
 * the converter runs with a 1 ns step limit have no fault, and without a limit
-* still a few (see the simulation cost document). At most about 0.8 uW a flop at 1 MHz; parked, only n3 of the three
-* flops on CLK toggles, about 0.4 uW in all.
+* still a few (see the simulation cost document). At most about 0.8 uW a flop
+* at 1 MHz; parked, only n3 of the three flops on CLK toggles, about 0.4 uW in all.
 XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -91,4 +91,3 @@ XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends spwm_dff
-
