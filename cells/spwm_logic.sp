@@ -45,9 +45,13 @@ xreset CMP blank_n disable VSS VSS VDD VDD reset sky130_fd_sc_hd__a21o_1
 * reset-dominant latch
 xlatchq reset q_n VSS VSS VDD VDD q sky130_fd_sc_hd__nor2_1
 xlatchqn set q VSS VSS VDD VDD q_n sky130_fd_sc_hd__nor2_1
-* about 38 fF on each latch node, as in spwm_dff
-XCLQ q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCLQN q_n VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* about 0.1 pF on each latch node
+* Less than the 0.3 pF of spwm_dff. The reset that ends a pulse of minimum width
+* lasts only until the comparator falls again, a few ns, and a latch of 0.3 pF
+* came back set after it at ff_hot. With 38 fF the set, the latch and the clear
+* could all pass inside one long time step at a CKV edge.
+XCLQ q VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCLQN q_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xonbuf q VSS VSS VDD VDD ON sky130_fd_sc_hd__buf_2
 
 * low side on after the high side until the zero crossing
@@ -79,15 +83,15 @@ xn3 n2 CLK n4 VSS VSS VDD VDD n3 sky130_fd_sc_hd__nand3_1
 xn4 n3 D RB VSS VSS VDD VDD n4 sky130_fd_sc_hd__nand3_1
 xq SB n2 QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand3_1
 xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
-* about 38 fF on every node (MIM, 4 um by 4 um): a change of state moves about
-* 70 fC rather than 3, and the latches hold against coupled charge. With them
-* the converter runs with a 1 ns step limit have no fault, and without a limit
-* still a few (see the simulation cost document). At most about 0.8 uW a flop
-* at 1 MHz; parked, only n3 of the three flops on CLK toggles, about 0.4 uW in all.
-XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* about 0.3 pF on every node (MIM, 12 um by 12 um)
+* A change of state then moves about 0.54 pC, so the latches hold against coupled
+* charge. With 38 fF the converter runs needed a 1 ns step limit to keep the
+* flops from turning over in long time steps; with 0.3 pF they need none.
+* Clock to output is 3 to 12 ns, and by hand a flop draws about 4 uW at 1 MHz.
+XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends spwm_dff

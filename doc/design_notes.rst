@@ -232,6 +232,29 @@ Logic flip-flops changed state with no input moving
    fault, and with 1.5 and 1 ns none. The converter benches use 1 ns. The
    runs are listed in the simulation cost document.
 
+Flip-flops still needed a step limit
+   With 38 fF on each node the converter benches needed the 1 ns step limit,
+   which set the cost of every run (about 30 000 time points in 30 us). With
+   only the print step (10 ns) as a limit, 0.14 pF on each flop node still
+   left one q_vco rise 590 ns after its CKV edge (vpos, tt, code 5). With
+   0.3 pF (MIM, 12 um by 12 um) the runs without a limit had no fault in
+   vpos at tt and ss_cold (code 5) and load50 at ff_hot, and none in the
+   runs of the next two entries. The flops then take 3 to 12 ns from clock
+   to output, so selector_faults now pairs an output edge with a clock edge
+   up to 20 ns before it (5 ns before). The step limit is gone from the
+   converter benches, which halved their cost.
+
+Latch came back set after a minimum-width pulse
+   With the latch nodes at 0.3 pF as well, load5_forced at ff_hot ran at
+   1256 kHz: 5 of 35 pulses ended at the minimum width (33 ns), and the
+   latch came back set 1 to 3 ns later with no set. The reset that ends such
+   a pulse lasts only until the comparator falls again, a few ns, and a latch
+   that slow did not finish turning over. With 38 fF the set, the latch and
+   the clear at one CKV edge all passed inside a single 4 ns time step at
+   ff_hot (vpos, code 0, two selector faults). The latch nodes now carry
+   about 0.1 pF (7 um by 7 um), with which four ff_hot runs (vpos at codes 0
+   and 3, load50, load5_forced) had neither.
+
 Set pulse cut short by its own clear
    The selector clear came from set itself, so the flop that caused the set
    was cleared before its output had finished rising. q_vco rose only to about
@@ -292,6 +315,21 @@ Slow settling at ss_cold and ff_hot
    the first period, which the slow root then carries. The precharges now
    come from runs at each corner, each started from where the run before was
    heading, until the run settled from them.
+
+Mismatch samples started from the nominal VPOS
+   With VE started from each sample's own VC0, four of eight load5 samples
+   still drifted by 0.9 to 2.3 mV in the CI run, because VPOS started at the
+   nominal level and each sample's offsets move the level it regulates to by
+   a few mV. The benches now hold the EA's inner node n1 and VPOS through
+   switches in the operating point, and the control section solves the
+   operating point twice, with VPOS 5 mV apart, to find by secant the VPOS at
+   which the input stage needs no current from the n1 switch. VPOS starts
+   there plus the bench's correction dvpos (the part of the steady level that
+   switching adds, -1 to +6.5 mV by corner and bench), so the typed VPOS
+   tables by code are gone. The second operating point failed to converge
+   until device bypass was turned off for the two, and an operating point
+   with a feedback source in the netlist instead fell into a state with the
+   logic half-way and 185 mA from VDD.
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with

@@ -135,13 +135,15 @@ def converter_figures(waves, cout):
     return figures
 
 
-def selector_faults(waves, delay=5e-9):
+def selector_faults(waves, delay=20e-9):
     """Selector flop outputs that rise without their clock, fall without a clear,
     or miss a clock edge while armed.
 
     Each flop (q_clk on clk, q_vco on ckv) must rise within delay of a rising
     clock edge, only while clear_b is high and its output is low, and fall only
-    while clear_b is low.
+    while clear_b is low. The flops take up to 12 ns from clock to output at
+    ss_cold, and clock edges are at least 400 ns apart, so 20 ns separates a
+    late edge from one with no clock.
     """
     time = waves["time"]
     half = 0.5 * waves["vdd"]
