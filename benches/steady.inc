@@ -59,8 +59,10 @@ svpos0 vpos_start vpos ve_hold 0 vpos_switch
 * Two starting points, 5 mV apart, each solved as the transient's operating point
 * with the initial conditions above, give the secant. The source then moves there,
 * at most 50 mV from the code's nominal, plus the bench's dvpos, the part of the
-* steady level that switching adds and the operating point cannot see. Device
-* bypass is off for the two, because with it the second could fail to converge.
+* steady level that switching adds and the operating point cannot see.
+* Device bypass stays off through the operating points, because with it one
+* could fall back to gmin stepping and end with the logic half-way; the run
+* stops at 5 ns to turn it on.
 option bypass=0
 tran 1p 2p
 let vpos_source = @vvpos0[dc]
@@ -81,13 +83,16 @@ end
 let vpos_step = vpos_step + @vdvpos[dc]
 set vpos_step = "$&vpos_step"
 alter @vvpos0[dc] = $vpos_a + $vpos_step
-option bypass=1
 echo "start: VPOS source $vpos_a V moved by $vpos_step V (n1 switch $in1_a A, $in1_b A at +5 mV)"
 save xdut.on xdut.ve vpos vcap vbat_pin vibat#branch vdd_pin vivdd#branch viload#branch vnom
 save clk xdut.ckv xdut.xlogic.q_clk xdut.xlogic.q_vco xdut.xlogic.clear_b xdut.xea.n1
 save xdut.lson xdut.xzcd.cg_bias xdut.xzcd.cg_out xdut.xzcd.gain_mid xdut.xzcd.gain_out xdut.ib_zcd xdut.xzcd.na_mid xdut.xzcd.pa xdut.xzcd.pb
 save xdut.xzcd.pref xdut.xzcd.rd xdut.xzcd.ref_c xdut.xzcd.sd xdut.xzcd.sm xdut.xzcd.sw_c xdut.xzcd.trip xdut.zc xdut.xzcd.zc_b
+stop when time > 5n
 run
+option bypass=1
+delete all
+resume
 let on = v(xdut.on)
 let ve = v(xdut.ve)
 let vbat = v(vbat_pin)

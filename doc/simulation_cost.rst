@@ -2,13 +2,79 @@ Simulation cost
 ===============
 
 Every bench runs one ngspice process on one thread, with the KLU sparse
-solver. The converter benches use Gear integration with a 1 ns step
-limit, device bypass and the default truncation tolerances (trtol = 7,
-chgtol = 1e-14). The limit is there for the flip-flops and latches of the
-logic (see the design notes), and the runs below back it.
+solver. The converter benches use Gear integration, device bypass and the
+default truncation tolerances (trtol = 7, chgtol = 1e-14), with the 10 ns
+print step as the only step limit. The flip-flops of the logic carry about
+0.3 pF on each node and the set latch about 0.1 pF, so that they hold their
+state through long steps (see the design notes); the runs below back the
+choice.
 
-Flip-flops and step limit
--------------------------
+Node capacitors without a step limit
+------------------------------------
+
+Each row is one full run of a converter bench with ``signoff sim`` (KLU,
+bypass, no step limit), changed only as the row says, with seven other runs
+on the 8-core machine. A fault is a q_clk or q_vco edge that follows neither
+its clock nor its clear; late edges are the edges that came 5 to 12 ns after
+their clock, which the earlier 5 ns window of selector_faults counted as
+faults. "Re-set" counts pulses whose latch turned on again within 300 ns of
+turning off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flop nodes, latch nodes
+     - Bench, corner
+     - Iterations
+     - CPU seconds
+     - Faults, result
+   * - 38 fF, 38 fF (the earlier product)
+     - vpos code 5, tt / ss_cold; load50 ff_hot
+     - 84 900 / 77 900; 86 600
+     - 115 / 112; 131
+     - 3 / 11; 12
+   * - 0.14 pF, 0.14 pF
+     - vpos code 5, tt / ss_cold; load50 ff_hot
+     - 101 700 / 105 300; 97 100
+     - 136 / 141; 128
+     - 1 (a q_vco rise 590 ns after its edge) / 0; 0
+   * - 0.3 pF, 0.3 pF
+     - vpos code 5, tt / ss_cold; load50 ff_hot
+     - 97 600 / 105 400; 126 000
+     - 136 / 141; 171
+     - 0 / 0; 0, all late edges 5 to 12 ns
+   * - 0.3 pF, 0.3 pF
+     - load5_forced ff_hot
+     - 101 300
+     - 262
+     - 0, but 5 re-sets (1256 kHz)
+   * - 0.3 pF, 38 fF
+     - vpos code 0, ff_hot
+     - 75 900
+     - 208
+     - 2, set, latch and clear inside one 4 ns step
+   * - 0.3 pF, 0.3 pF with nor2_4 latch gates
+     - vpos codes 0 and 3, load50, load5_forced, all ff_hot
+     - 75 300 to 118 300
+     - 252 to 365
+     - 0, but 2 re-sets in load5_forced
+   * - 0.3 pF, 0.1 pF (the product)
+     - vpos codes 0 and 3, load50, load5_forced, all ff_hot
+     - 77 900 to 122 500
+     - 248 to 375
+     - 0, no re-set
+
+Against the 1 ns limit that the 38 fF flops needed (137 000 to 170 000
+iterations for the same benches), a run now takes about 76 000 to 123 000. The
+CPU seconds above depend on how many other runs share the machine: the first
+three rows ran with five or six others, the last three with seven, which
+costs about half as much again per iteration (1.8 against 2.7 ms).
+
+Flip-flops and the 1 ns step limit
+----------------------------------
+
+These runs led to the earlier product, with 38 fF on each node and a 1 ns
+limit.
 
 Each row is one full run of a converter bench with ``signoff sim`` (30 us,
 KLU, bypass), changed only as the row says, with five to seven other runs on
