@@ -10,9 +10,9 @@ akispwm at 50 mA near the DCM boundary
 .include benches/board.inc
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-* limit the step for the selector flops, as in the steady-state benches
+* Gear and device bypass, steps up to the print step, as in the steady-state benches
 .option method=gear bypass=1
-.tran 1n {tstop}
+.tran 10n {tstop}
 
 * il is the inductor's terminal current, core-loss resistor included
 .control

@@ -21,9 +21,9 @@ idim0 dim0 0 pwl(0 0 {tdown} 0 {tdown + 2n} {vdd * 1m} {tup} {vdd * 1m} {tup + 2
 vtarget target 0 pwl(0 {2.0 + 0.1 * code} {tdown} {2.0 + 0.1 * code} {tdown + 2n} 2.2 {tup} 2.2 {tup + 2n} {2.0 + 0.1 * code})
 
 .ic v(vpos)={2.0 + 0.1 * code + iload * tfirst / 10u} v(vcap)={2.0 + 0.1 * code + iload * tfirst / 10u} v(xdut.ve)={ve0}
-* limit the step for the selector flops, as in the steady-state benches
+* Gear and device bypass, steps up to the print step, as in the steady-state benches
 .option method=gear bypass=1
-.tran 1n {tstop}
+.tran 10n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin target
 run

@@ -10,9 +10,9 @@ akispwm enable after 50 us low at 5 mA
 .include benches/board.inc
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-* limit the step for the selector flops, as in the steady-state benches
+* Gear and device bypass, steps up to the print step, as in the steady-state benches
 .option method=gear bypass=1
-.tran 1n {tstop}
+.tran 10n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin en vnom
 run

@@ -72,9 +72,9 @@ spreset vdd_pin xdut.xlogic.q preset_ctl 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code}
-* limit the step for the selector flops, as in the steady-state benches
+* Gear and device bypass, steps up to the print step, as in the steady-state benches
 .option method=gear bypass=1
-.tran 1n {tstop}
+.tran 10n {tstop}
 
 * il is the inductor's terminal current, core-loss resistor included
 .control

@@ -15,9 +15,9 @@ akispwm load steps of 5 to 6, 20 to 22 and 35 to 40 mA
 istep load_node 0 pwl(0 0 {tstep} 0 {tstep + 1u} {iload_high - iload})
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-* limit the step for the selector flops, as in the steady-state benches
+* Gear and device bypass, steps up to the print step, as in the steady-state benches
 .option method=gear bypass=1
-.tran 1n {tstop}
+.tran 10n {tstop}
 .control
 save xdut.on xdut.ve vpos vdd_pin viload#branch vnom
 run

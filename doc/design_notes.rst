@@ -48,8 +48,8 @@ Slow loop tail kept runs from settling
    R2 1.5 Mohm and C1 50 pF put the compensation zero at 2.1 kHz, and the
    closed loop kept a root near it with a time constant of 63 to 70 us, so a
    VE precharge had to be within about 10 mV for a run to settle. C1 is now
-   25 pF (zero at 4.2 kHz, R2 C1 = 38 us), and each converter deck precharges
-   VE and VPOS for its corner from a settled run of the same deck.
+   25 pF (zero at 4.2 kHz, R2 C1 = 38 us), and each converter deck starts VE
+   and VPOS near its working point (see the entries on the start of a run).
 
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
@@ -229,8 +229,9 @@ Logic flip-flops changed state with no input moving
    same capacitors. Over 30 us runs without a limit this cut the faults from
    17 to 3 (vpos at tt) and from 80 to 12 (load50 at ff_hot, with the NAND
    flops before the capacitors 20); with a 2 ns limit one run in eight had one
-   fault, and with 1.5 and 1 ns none. The converter benches use 1 ns. The
-   runs are listed in the simulation cost document.
+   fault, and with 1.5 and 1 ns none. The converter benches then used 1 ns
+   (the entry below took the limit out). The runs are listed in the
+   simulation cost document.
 
 Flip-flops still needed a step limit
    With 38 fF on each node the converter benches needed the 1 ns step limit,

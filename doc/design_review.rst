@@ -6,10 +6,13 @@ Each finding below has its failing case, its severity, the fix taken into the
 design, and the test or run that covers it with its latest result. Results are
 from schematic simulations at the typical corner (tt: 1.8 V, 25 C, VBAT 3.6 V)
 unless a corner is named. The runs named as make targets are recorded here
-from their printed figures. The review runs recorded under R1 to R11 were
-made with the earlier circuit and integration settings (Gear, trtol = 1,
-1 ns step limit), before the changes recorded under F1 to F11, and have not
-been repeated since.
+from their printed figures. The review runs at tt recorded under R1 to R11
+were made with the earlier circuit and integration settings (Gear, trtol =
+1, 1 ns step limit), before the changes recorded under F1 to F11, and have
+not been repeated. The review runs at ss_cold and ff_hot were made with the
+current circuit (the review decks without a step limit, each started from
+its own typed VE and VPOS, which are tt levels), by make review at each
+corner.
 
 First review (R1 to R11)
 ------------------------
@@ -49,9 +52,13 @@ First review (R1 to R11)
        Undershoot 5.3, 4.2 and 2.3 mV. The ring-down ratio (peak-to-peak of
        the period means in the last third against the first third after the
        step) is 0.21, 0.73 and 0.22: the 5 and 35 mA steps ring down, and the
-       20 mA step decays only slowly (1.7 to 1.2 mV) in 40 us. Open for the
-       20 mA step. The model sweep of the loop margin is not built yet (row
-       loop_pm pending).
+       20 mA step decays only slowly (1.7 to 1.2 mV) in 40 us. At ss_cold:
+       undershoot 0, 5.8 and 0 mV, ring-down ratio 0.57, 1.20 and 0.43, so
+       the 20 mA step does not ring down there. At ff_hot the 5 and 20 mA
+       runs give no figure (no pulse before the step at 10 us, because the
+       deck starts VE at the tt level), and the 35 mA step undershoots by
+       12.3 mV with a ratio of 2.19. Open. The model sweep of the loop margin
+       is not built yet (row loop_pm pending).
    * - R4
      - At codes 6 and 7 from 3.3 V and 50 mA the conduction time passes the
        1 us period, so the converter would enter CCM and double its period.
@@ -61,7 +68,12 @@ First review (R1 to R11)
      - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA). Code 6:
        inductor current at each set 0.01 mA, peak spread 0.5 %, ripple
        2.0 mV, 1000 kHz. Code 7: 0.76 mA, 0.7 %, 2.7 mV, and the guard lowers
-       the frequency to 971 kHz. Met.
+       the frequency to 971 kHz. At ss_cold (codes 6 and 7): 9.2 and 10.2 mA
+       at each set, peak spread 0.4 and 0.8 %, ripple 3.8 and 6.2 mV, 968 and
+       898 kHz. At ff_hot: 1.4 and 7.5 mA, 1.0 and 1.6 %, ripple 7.7 and
+       9.3 mV, 1000 and 993 kHz. No period doubles, but the current at the
+       set reaches about the ZCD trip at ss_cold, and the ripple passes 5 mV
+       at both corners. The hot low-battery case (ss_hot_3v3) is not run.
    * - R5
      - A ramp sized for a resistive load leaves the plant pole in the right
        half plane with a current-source load at VBAT 3.8 V and code 7.
@@ -82,7 +94,10 @@ First review (R1 to R11)
        pulse (150 of 150). VE falls by only 0.15 mV/us and is still 57 mV
        above VC0 at the end, so no pulse was skipped and VPOS is still rising.
        It would pass 3 % at roughly 250 to 300 us (a 300 us run was not
-       finished). Open.
+       finished). At ss_cold: 2.28 % at 0 mA and 5.17 % at 0.5 mA (VPOS still
+       rising, 2.626 V at 150 us), with 150 and 149 pulses. At ff_hot:
+       0.22 % and 0.08 %, with 150 pulses each. No pulse is skipped at
+       either corner, and 0.5 mA at ss_cold misses 3 %. Open.
    * - R7
      - At power-up the latch and flops can come up set and the shifters
        undefined; with EN low the EA winds to a rail.
@@ -95,8 +110,11 @@ First review (R1 to R11)
        inductor current 147 mA (clamp about 300 mA). VPOS overshoot 2.31 %
        with FORCE_PWM low and 2.93 % with it high, within 3 % by 0.07 %,
        because VE runs from the park level to 0.55 V within 1 us of bias_ok.
-       After EN is released the largest VPOS error is 1.1 %. Met, with the
-       FORCE_PWM margin open.
+       After EN is released the largest VPOS error is 1.1 %. At ss_cold:
+       peak current 108 mA, overshoot 1.42 % and 1.98 %, largest error after
+       EN 1.79 %. At ff_hot: 196 mA, overshoot 2.62 % and 3.03 % with
+       FORCE_PWM high, which misses 3 %, largest error after EN 1.15 %.
+       Open for FORCE_PWM at ff_hot.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
@@ -161,8 +179,11 @@ Second review (C1 to C3)
        = 0.26 V; the turn-off delay is part of the run, not of a budget.
      - make review (review_code0, code 0, VBAT 4.2 V, 50 mA). VE settles at
        0.483 V (VE - VC0 about 0.28 V) and the converter runs at 1000 kHz,
-       so the case does not occur at tt. ss_cold, where the VCO folds back,
-       is open.
+       so the case does not occur at tt. At ss_cold and ff_hot the runs
+       switch at 1000 kHz throughout (VE 0.427 and 0.592 V over the last ten
+       periods), but neither settles (VPOS drifts 6.4 and 5.4 mV, because the
+       deck starts VE at 0.47 V at every corner), so they give no settled
+       figure. Open.
    * - C3
      - A 60 us run that starts at the target can pass on the precharged
        capacitor while the output collapses, and a slow loop tail can hide a
