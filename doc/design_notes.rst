@@ -239,11 +239,12 @@ Flip-flops still needed a step limit
    only the print step (10 ns) as a limit, 0.14 pF on each flop node still
    left one q_vco rise 590 ns after its CKV edge (vpos, tt, code 5). With
    0.3 pF (MIM, 12 um by 12 um) the runs without a limit had no fault in
-   vpos at tt and ss_cold (code 5) and load50 at ff_hot, and none in the
-   runs of the next two entries. The flops then take 3 to 12 ns from clock
+   vpos at tt and ss_cold (code 5) and load50 at ff_hot. The flops then take 3 to 12 ns from clock
    to output, so selector_faults now pairs an output edge with a clock edge
    up to 20 ns before it (5 ns before). The step limit is gone from the
-   converter benches, which halved their cost.
+   converter benches, which cut a run from 137 000 to 170 000 Newton
+   iterations to about 70 000 to 115 000, but see the entry on CKV edges
+   below.
 
 Latch came back set after a minimum-width pulse
    With the latch nodes at 0.3 pF as well, load5_forced at ff_hot ran at
@@ -254,7 +255,18 @@ Latch came back set after a minimum-width pulse
    the clear at one CKV edge all passed inside a single 4 ns time step at
    ff_hot (vpos, code 0, two selector faults). The latch nodes now carry
    about 0.1 pF (7 um by 7 um), with which four ff_hot runs (vpos at codes 0
-   and 3, load50, load5_forced) had neither.
+   and 3, load50, load5_forced) had neither, though the CI run later found
+   the single-step case again (next entry).
+
+CKV edge, set and clear inside one time step
+   In the CI run without a step limit, vpos at ss_cold (code 1) counted two
+   selector faults and load5 at ff_hot one, in 49 converter runs. In each, a
+   CKV edge came after a stretch of 10 ns steps, and one step of about 4 ns
+   took CKV from 0 to VDD, set the latch and cleared the selector, so the
+   q_vco pulse never appeared in the waveform although the latch set
+   correctly. A step limit of 5, 3 or 2 ns each gave no fault in one load5
+   run at ff_hot. The limit is not chosen yet, and the two selector rows are
+   listed as open.
 
 Set pulse cut short by its own clear
    The selector clear came from set itself, so the flop that caused the set

@@ -144,11 +144,12 @@ First review (R1 to R11)
      - serious
      - Only measured nodes are saved, the output and the EA are precharged,
        and each bench has its minutes.
-     - The cost table in the simulation cost document. In the CI run, with
-       the NAND flip-flops and a 1 ns step limit, a converter transient took
-       4.1 to 8.7 CPU minutes (mean 5.3 for vpos, 8.0 for load5) and the
-       whole CI 318 CPU minutes, 44 minutes on 8 cores (about 2.7 hours on
-       2), against 566 CPU minutes before; both still miss their aims. Open.
+     - The cost table in the simulation cost document. In the CI run on two
+       cores, with 0.3 pF on the flop nodes and no step limit, a converter
+       transient took 2.2 to 6.3 CPU minutes (mean 3.3 for vpos, 3.2 for
+       load5) and the whole CI 184 CPU minutes and 94 minutes, inside the
+       2-core bound (318 CPU minutes with the 1 ns limit before). 29 of 49
+       runs still take over 3 CPU minutes. Open for the per-run aim.
 
 Second review (C1 to C3)
 ------------------------
@@ -220,11 +221,12 @@ change (the CI run).
        loop compensation document). The benches start enabled in the state
        between two cycles, with VPOS and VE per corner and code from runs at
        that corner, and VE held through the operating point at the run's own
-       VC0 plus the corner's step (see the design notes).
+       VC0 plus the corner's step, and VPOS at the run's own EA balance plus
+       a correction by corner (see the design notes).
      - Converter rows in the CI run: all 24 vpos runs at the three corners,
-       load50, load5 and load5_forced at every corner, and all 8 vpos
-       mismatch samples settle (drift at most 0.48 mV); 4 of 8 load5
-       mismatch samples drift 0.89 to 2.34 mV. Open for the load5 samples.
+       load50 and load5 at every corner, and all 8 vpos and all 8 load5
+       mismatch samples settle (drift at most 0.48 mV). load5_forced at
+       ff_hot drifts 0.89 mV (a stretch row, not settled). Met for the rows.
    * - F2
      - ZCD trip spread -19.7 to +8.1 mA over eight samples.
      - serious
@@ -239,9 +241,8 @@ change (the CI run).
      - vco_law with eight samples: f180 306 to 366 kHz (tt), 383 to 448 kHz
        (ss_cold), 235 to 276 kHz (ff_hot), met. comparator with eight
        samples: trip error sigma 3.4 mV at each corner, worst delay 36 ns,
-       met. fsw_5ma_mismatch in the CI run: 4 of 8 samples settle and read
-       252 to 308 kHz and 90.2 to 90.5 %; samples 3, 4, 6 and 8 give no
-       figure (not settled). Open.
+       met. fsw_5ma_mismatch and efficiency_5ma_mismatch in the CI run: all
+       8 samples settle and read 246 to 349 kHz and 89.3 to 90.4 %, met.
    * - F4
      - The on-resistance rows ran only at ss_cold, their best corner.
      - serious
@@ -268,12 +269,13 @@ change (the CI run).
        was found in the integration: a latch of nodes under 3 fC could turn
        over in a converged step with no input moving (see the design notes).
        The selector, timeout and zero-current flops are now six-NAND
-       flip-flops with about 38 fF on every node, and a 1 ns limit stays,
-       backed by the runs in the simulation cost document.
-     - selector_faults in every converter run of the CI run (1 ns limit): 0
-       in all 46 runs, at every corner and over the mismatch samples; load50
-       at ff_hot runs at 1000 kHz. The runs without a limit still have faults
-       (3 to 12 in 30 us), so the limit is not gone.
+       flip-flops. With 0.3 pF on every flop node (0.1 pF on the latch) the
+       1 ns limit is gone, backed by the runs in the simulation cost
+       document.
+     - selector_faults in the CI run without a limit: 0 in 46 of 49 runs,
+       and 2 in vpos at ss_cold (code 1) and 1 in load5 at ff_hot, where a
+       CKV edge, the set, the latch and the clear fell inside one 4 ns time
+       step. A 5, 3 or 2 ns limit gave no fault in one run each. Open.
    * - F7
      - pfet_01v8 0.42/20 um had a fatal model error at ss_cold.
      - not rated serious
@@ -309,4 +311,8 @@ change (the CI run).
      - A DIM_P step from 5 to 2 at 20 mA undershot the new code by 2.35 %.
      - serious
      - F1's faster zero. The lower VE clamp was not moved.
-     - review_dim (5 to 2 and back at 20 mA, make review): built, not run.
+     - review_dim (5 to 2 and back at 20 mA, make review). At ff_hot:
+       undershoot_down_pct 10.7 and error_down_pct 9.0 after the step down,
+       overshoot_up_pct 1.9 and error_up_pct 0.23 after the step back, not
+       yet analysed. The run at ss_cold was stopped unfinished, and tt has
+       not been run. Open.

@@ -334,9 +334,10 @@ Runs and minutes
 ----------------
 
 The table gives the runs of one whole ``signoff run`` and ngspice's own
-analysis time per run, from the CI run at the end of this change (KLU,
-bypass, NAND flip-flops, 1 ns limit, 8 cores, eight runs at a time). Block
-benches take under 0.2 minutes each.
+analysis time per run, from the CI run of this change on two cores (the
+whole ``.ci/run`` pinned to two cores with taskset, an empty HOME, two runs
+at a time; no step limit, 0.3 pF flop nodes). Block benches take under 2.5
+minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -349,37 +350,44 @@ benches take under 0.2 minutes each.
    * - vpos
      - 30 us
      - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 5.3 (4.1 to 6.8)
-     - 170
+     - 3.3 (2.3 to 5.3)
+     - 105
    * - load5
      - 50 us
      - 11 (3 corners, 8 mismatch samples)
-     - 8.0 (7.4 to 8.7)
-     - 88
+     - 3.2 (2.2 to 3.9)
+     - 35
    * - load50
-     - 30 us
+     - 20 us
      - 3
-     - 7.4 (6.9 to 7.7)
-     - 22
+     - 2.7 (2.3 to 3.1)
+     - 8
    * - load5_forced
      - 30 us
      - 3
-     - 7.1 (6.4 to 8.0)
-     - 21
+     - 5.3 (4.2 to 6.3)
+     - 16
    * - quiescent, logic_set and the block benches, the planted fault
-     - under 2 us, or AC and DC
+     - under 56 us, or AC and DC
      - about 45
-     - under 1.5
-     - about 10
+     - under 2.5 (logic_set 2.4 in a single run)
+     - about 20
 
-The converter runs add to 301 CPU minutes, and the whole ``.ci/run`` used
-318 CPU minutes (user time) and 44 minutes of wall time on 8 cores; the two
-CI runs before this change, with the dfrtp logic and the 0.35 ns limit, used
-506 and 566 CPU minutes and 68 and 75 minutes. On 2 cores the same work would take about 2.7 hours, so CI still misses
-its 2-core bound of 120 minutes and a converter transient still costs 1.4 to
-2.9 times the aim of 3 CPU minutes (listed as pending). Every converter run
-of the CI run, at every corner and for every vpos mismatch sample, has no
-selector fault and settles, except four load5 mismatch samples.
+The converter runs add to 164 CPU minutes, and the whole ``.ci/run`` used
+184 CPU minutes (user time) and 94 minutes of wall time on two cores, inside
+the 2-core bound of 200 CPU minutes and 120 minutes. That run ended with
+SIGNOFF FAIL for akispwm (the selector faults below), so ``make test`` stopped
+before the isense_core configuration, which the earlier CI runs finished in a
+few minutes. The CI run before this
+change, with the 1 ns step limit, used 318 CPU minutes on 8 cores. A
+converter transient still takes more than the aim of 3 CPU minutes in 29 of
+its 49 runs (load5_forced and vpos at ff_hot are the longest), so the aim
+stays open. Without a step limit, 2 of the 49 runs had selector faults: a
+CKV edge reached after 10 ns steps fell, with the set, the latch and the
+clear, inside one time step of about 4 ns (see the design notes). A 5, 3 and
+2 ns limit each gave no fault in one run of load5 at ff_hot, with 85 800, 97
+100 and 110 900 iterations against about 71 000 without. The review runs at ss_cold and ff_hot (``make review``, not part of
+CI) shared the machine's other six cores during this CI run.
 
 The review benches (``make review``), the sweep (``make sweep``) and the
 crossings (``make crossings``) are not part of CI.

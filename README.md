@@ -33,26 +33,27 @@ akispwm is a synchronous peak current-mode buck converter for the positive panel
 
 ## Results
 
-Every figure below is from the whole `signoff run` that CI made at the end of the last change, in ngspice at transistor level (schematic, with the sense core from its extracted layout). The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
+Every figure below is from the whole `signoff run` that CI made at the end of the last change (on two cores), in ngspice at transistor level (schematic, with the sense core from its extracted layout). The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
 
 | Figure | Specification | Result | Status | Run |
 |---|---|---|---|---|
-| VPOS error, code 5, 20 mA | at most 3 % | tt 0.042 %, ss_cold 0.047 %, ff_hot 0.005 % | met at every corner | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
-| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.008 to 0.118 %, ss_cold 0.047 to 0.216 %, ff_hot 0.005 to 0.168 %; 8 mismatch samples at code 0 0.008 to 0.316 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
-| Efficiency, 20 mA, codes 0 to 7 | none | tt 90.6 to 93.5 % at 638 to 719 kHz, ss_cold 91.7 to 94.5 %, ff_hot 88.8 to 91.5 % | for information | same runs |
-| Efficiency, 50 mA | at least 75 % | tt 93.7 %, ss_cold 94.5 %, ff_hot 92.1 % | met at every corner | `signoff sim signoff/akispwm.toml load50 --corner tt` |
+| VPOS error, code 5, 20 mA | at most 3 % | tt 0.050 %, ss_cold 0.025 %, ff_hot 0.020 % | met at every corner | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
+| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.004 to 0.119 %, ss_cold 0.020 to 0.151 %, ff_hot 0.010 to 0.151 %; 8 mismatch samples at code 0 0.003 to 0.269 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
+| Efficiency, 20 mA, codes 0 to 7 | none | tt 92.7 % at code 5, ss_cold 93.4 %, ff_hot 90.4 % | for information | same runs |
+| Efficiency, 50 mA | at least 75 % | tt 93.7 %, ss_cold 94.3 %, ff_hot 91.9 % | met at every corner | `signoff sim signoff/akispwm.toml load50 --corner tt` |
 | Switching frequency error, 50 mA | at most 2 % | 1000 kHz (0.0 %) at every corner, no selector fault | met at every corner | same run |
-| Output ripple, 50 mA | below 5 mV | tt 2.33 mV, ss_cold 2.28 mV, ff_hot 3.01 mV | met at every corner | same run |
-| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.2 %, ss_cold 91.5 %, ff_hot 87.0 %; 4 of 8 mismatch samples 90.2 to 90.5 %, 4 not settled | met at every corner, open over the samples | `signoff sim signoff/akispwm.toml load5 --corner tt` |
-| Switching frequency, 5 mA | 200 to 500 kHz | tt 277 kHz, ss_cold 285 kHz, ff_hot 238 kHz; 4 of 8 mismatch samples 252 to 308 kHz | met at every corner, open over the samples | same run, `--samples 8` |
-| Efficiency, 5 mA, FORCE_PWM | reported | tt 83.9 %, ss_cold 84.8 %, ff_hot 81.1 % at 1000 kHz | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
-| Quiescent current, VDD and VBAT | at most 500 uA | 172 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
+| Output ripple, 50 mA | below 5 mV | tt 2.34 mV, ss_cold 2.03 mV, ff_hot 2.91 mV | met at every corner | same run |
+| Selector flop faults in the converter runs (own rows) | 0 | 0 in 46 of 49 runs; 2 in vpos at ss_cold, code 1, and 1 in load5 at ff_hot, where a CKV edge and the clear that follows fell inside one time step | open | printed as selector_faults by every converter bench |
+| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.1 %, ss_cold 91.0 %, ff_hot 86.8 %; 8 mismatch samples 89.3 to 90.4 % | met at every corner and over the samples | `signoff sim signoff/akispwm.toml load5 --corner tt` |
+| Switching frequency, 5 mA | 200 to 500 kHz | tt 274 kHz, ss_cold 292 kHz, ff_hot 251 kHz; 8 mismatch samples 246 to 349 kHz | met at every corner and over the samples | same run, `--samples 8` |
+| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.4 %, ss_cold 83.1 % at 1000 kHz; ff_hot not settled (drift 0.89 mV) | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
+| Quiescent current, VDD and VBAT | at most 500 uA | 173 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
 | EA loop phase margin (codes 0 and 7) | at least 45 deg | 89.8 to 101.1 deg | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
 | Sense loop phase margin at 130 mA | at least 45 deg | 77.3 to 79.0 deg | met at every corner | `signoff sim signoff/akispwm.toml sense_loop --corner tt` |
 | Comparator delay, VE 0.25 to 0.65 V | at most 60 ns | 32.7 to 33.4 ns | met at every corner | `signoff sim signoff/akispwm.toml comparator --corner tt` |
 | VCO at VE - VC0 = 0.18 V | 200 to 500 kHz | 258 to 417 kHz | met at every corner and over 8 samples | `signoff sim signoff/akispwm.toml vco_law --corner tt` |
 | ZCD trip current | at most 10 mA | 0.4 to 1.2 mA | met at every corner and over 8 samples | `signoff sim signoff/akispwm.toml zcd_trip --corner tt` |
-| Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.834 V, ss_cold 1.675 V; ff_hot 2.013 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
+| Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.831 V, ss_cold 1.669 V; ff_hot 2.012 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
 | Switch on-resistance, PMOS / NMOS | at most 0.45 / 0.35 ohm | 0.434 / 0.331 (ss_cold), 0.469 / 0.375 (tt), 0.464 / 0.396 ohm (ff_hot), driven through the driver | missed at tt and ff_hot | `signoff sim signoff/akispwm.toml power_ron --corner tt` |
 | Gate energy at VBAT 4.2 V | at most 0.5 nJ | 0.554 nJ at ff_hot | missed | same bench, `--corner ff_hot` |
 | Bias settling after VDD at 90 % | at most 20 us | 0 us | met at every corner | `signoff sim signoff/akispwm.toml startup --corner tt` |
@@ -72,7 +73,7 @@ make            # runs the converter at the typical corner, three runs side by s
 make test       # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 4 to 9 CPU minutes with the 1 ns step limit that the logic's flip-flops need (see the simulation cost document), so `make` takes about 8 minutes and the whole sign-off about 44 minutes on 8 cores. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 2 to 6 CPU minutes (see the simulation cost document), so `make` takes about 5 minutes and the whole sign-off about 94 minutes on two cores. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The sense core (isense_core) is drawn by `layout/isense_core.tcl` from the kit's device generators. `make layout` writes build/layout/isense_core.gds, which every converter bench simulates through its extracted netlist (capacitance only), and `make picture` redraws doc/layout.png from it with KLayout's Python module (`$PYTHON_EXE`). signoff/isense_core.toml signs the core off on its own, with DRC, LVS, the comparator delay on the extracted netlist and a planted layout fault.
 
