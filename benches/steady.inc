@@ -27,7 +27,7 @@ vn1_src n1_src 0 {n1_0}
 vn1_sense n1_src n1_held 0
 sn1 n1_held xdut.xea.n1 ve_hold 0 ve_switch
 vvpos0 vpos_start 0 {vstart}
-vdvpos dvpos_value 0 {dvpos}
+.csparam dvpos = {dvpos}
 svpos0 vpos_start vpos ve_hold 0 vpos_switch
 .model ve_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .model vpos_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
@@ -80,7 +80,7 @@ end
 if vpos_step < -0.05
   let vpos_step = -0.05
 end
-let vpos_step = vpos_step + @vdvpos[dc]
+let vpos_step = vpos_step + dvpos
 set vpos_step = "$&vpos_step"
 alter @vvpos0[dc] = $vpos_a + $vpos_step
 echo "start: VPOS source $vpos_a V moved by $vpos_step V (n1 switch $in1_a A, $in1_b A at +5 mV)"
