@@ -15,6 +15,8 @@ STEP_REFERENCE_PERIODS = 3
 CROSSING_BAND_V = 0.2e-3
 CONDUCTING_A = 10e-3
 VBAT_TOLERANCE_V = 0.1
+TARGET_STEP_V = 0.05
+TARGET_EDGE_S = 0.1e-6
 
 
 def nominal(waves):
@@ -191,25 +193,43 @@ def enable_figures(waves):
 
 
 # DIM_P step
+def target_level(time, target, after):
+    """The target's level once its edge at after has settled, and the end of that level."""
+    at = after + TARGET_EDGE_S
+    level = float(np.interp(at, time, target))
+    inside = time >= at
+    moved = np.nonzero(inside & (np.abs(target - level) > TARGET_STEP_V))[0]
+    return level, (float(time[moved[0]]) if len(moved) else None)
+
+
 def dim_figures(waves, settle=10e-6):
     """Undershoot after a step to a lower code, overshoot after the step back,
-    and the error over the last settle seconds before each step ends."""
+    and the error over the last settle seconds before each step ends.
+
+    Each code's target is read TARGET_EDGE_S after its step starts, because a
+    sample inside the edge reads a level between the two codes.
+    """
     time = waves["time"]
     target = waves["target"]
     vpos = waves["vpos"]
-    changes = np.nonzero(np.abs(np.diff(target)) > 0.05)[0]
-    if len(changes) < 2:
-        raise MeasureError(f"{len(changes)} target steps in the run, 2 needed")
-    down = float(time[changes[0] + 1])
-    up = float(time[changes[-1] + 1])
-    last_low = float(time[changes[-1]])
-    low = float(target[changes[0] + 1])
-    high = float(target[-1])
+    left = np.nonzero(np.abs(target - target[0]) > TARGET_STEP_V)[0]
+    if len(left) == 0:
+        raise MeasureError("0 target steps in the run, 2 needed")
+    down = float(time[left[0]])
+    low, up = target_level(time, target, down)
+    if up is None:
+        raise MeasureError("1 target step in the run, 2 needed")
+    high, third = target_level(time, target, up)
+    if third is not None:
+        raise MeasureError("more than 2 target steps in the run")
     if up - down < 2 * settle or time[-1] - up < 2 * settle:
         raise MeasureError("steps too close to each other or to the end of the run")
+    last_low = float(time[np.searchsorted(time, up) - 1])
     between = (time > down) & (time < up)
     after = time > up
     return {
+        "low_target_v": low,
+        "high_target_v": high,
         "undershoot_down_pct": max(0.0, (low - float(np.min(vpos[between]))) / low * 100.0),
         "error_down_pct": error_pct(mean(time, vpos, last_low - settle, last_low), low),
         "overshoot_up_pct": max(0.0, (float(np.max(vpos[after])) - high) / high * 100.0),

@@ -137,3 +137,27 @@ def test_dim_step_figures():
     assert figures["overshoot_up_pct"] == pytest.approx(1.0, abs=1e-6)
     assert figures["error_down_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["error_up_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# DIM_P step whose 2 ns target edges are sampled inside the edge
+def test_dim_target_read_after_its_edge():
+    coarse = np.arange(0.0, 300e-6, 0.1e-6)
+    inside = np.array([10e-6 + 0.2e-9, 10e-6 + 0.6e-9, 200e-6 + 0.4e-9, 200e-6 + 1.2e-9])
+    time = np.unique(np.concatenate((coarse, inside)))
+    target = np.interp(time, [0, 10e-6, 10e-6 + 2e-9, 200e-6, 200e-6 + 2e-9, 300e-6],
+                       [2.5, 2.5, 2.2, 2.2, 2.5, 2.5])
+    vpos = target.copy()
+    vpos[(time > 150e-6) & (time < 160e-6)] = 2.2 * (1 - 0.02)
+    vpos[(time > 210e-6) & (time < 215e-6)] = 2.5 * (1 + 0.01)
+    figures = review.dim_figures({"time": time, "vpos": vpos, "target": target})
+    assert figures["low_target_v"] == pytest.approx(2.2, abs=1e-9)
+    assert figures["high_target_v"] == pytest.approx(2.5, abs=1e-9)
+    assert figures["undershoot_down_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["overshoot_up_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_dim_single_step_fails():
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    target = np.where(time >= 10e-6, 2.2, 2.5)
+    with pytest.raises(MeasureError, match="1 target step"):
+        review.dim_figures({"time": time, "vpos": target.copy(), "target": target})
