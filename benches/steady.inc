@@ -46,13 +46,13 @@ svpos0 vpos_start vpos ve_hold 0 vpos_switch
 .ic v(xdut.xvco.ring_1)=0 v(xdut.xvco.ring_2)={vdd} v(xdut.xvco.ring_3)=0
 .ic v(xdut.xvco.ring_4)={vdd} v(xdut.xvco.ring_5)={vdd}
 
-* Gear, KLU and device bypass, steps up to the 10 ns print step
-* The flip-flops hold their state through long steps because of their 0.3 pF
-* node capacitors (runs with and without a limit in the simulation cost
-* document). itl1 gives the operating point more Newton iterations before it
-* falls back to gmin stepping.
+* Gear, KLU and device bypass, steps up to 5 ns
+* With steps up to the 10 ns print step, vpos at ff_hot settled 2 mV higher in
+* VE and switched 2.7 % faster than with a 5 or 2 ns limit, which agree (paired
+* runs in the simulation cost document). itl1 gives the operating point more
+* Newton iterations before it falls back to gmin stepping.
 .option method=gear klu bypass=1 itl1=400
-.tran 10n {tstop}
+.tran 10n {tstop} 0 5n
 
 .control
 * Find VPOS where the n1 switch carries no current

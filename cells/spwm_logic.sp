@@ -46,13 +46,16 @@ xreset CMP blank_n disable VSS VSS VDD VDD reset sky130_fd_sc_hd__a21o_1
 xlatchq reset q_n VSS VSS VDD VDD q sky130_fd_sc_hd__nor2_1
 xlatchqn set q VSS VSS VDD VDD q_n sky130_fd_sc_hd__nor2_1
 * about 0.1 pF on each latch node
-* Less than the 0.3 pF of spwm_dff. The reset that ends a pulse of minimum width
-* lasts only until the comparator falls again, a few ns, and a latch of 0.3 pF
-* came back set after it at ff_hot. With 38 fF the set, the latch and the clear
+* The reset that ends a pulse of minimum width lasts only until the comparator
+* falls again, a few ns, and a latch of 0.3 pF came back set after it at ff_hot. With 38 fF the set, the latch and the clear
 * could all pass inside one long time step at a CKV edge.
 XCLQ q VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCLQN q_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xonbuf q VSS VSS VDD VDD ON sky130_fd_sc_hd__buf_2
+* ON from q_n
+* The reset from the comparator ends when ON falls and the ramp resets. Taken
+* from q, ON fell before q_n had risen, and a latch cut off by a reset of a few
+* ns came back set (double pulses at 1244 kHz in load5_forced at ff_hot).
+xondrv q_n VSS VSS VDD VDD ON sky130_fd_sc_hd__inv_2
 
 * low side on after the high side until the zero crossing
 xls q zc_done disable VSS VSS VDD VDD LS sky130_fd_sc_hd__nor3_1
@@ -83,15 +86,16 @@ xn3 n2 CLK n4 VSS VSS VDD VDD n3 sky130_fd_sc_hd__nand3_1
 xn4 n3 D RB VSS VSS VDD VDD n4 sky130_fd_sc_hd__nand3_1
 xq SB n2 QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand3_1
 xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
-* about 0.3 pF on every node (MIM, 12 um by 12 um)
-* A change of state then moves about 0.54 pC, so the latches hold against coupled
-* charge. With 38 fF the converter runs needed a 1 ns step limit to keep the
-* flops from turning over in long time steps; with 0.3 pF they need none.
-* Clock to output is 3 to 12 ns, and by hand a flop draws about 4 uW at 1 MHz.
-XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* about 0.1 pF on every node (MIM, 7 um by 7 um)
+* The capacitors keep a latch from turning over in a long time step while
+* Newton's iterates swing elsewhere. With 0.3 pF a clear released just before
+* a CLK edge at ss_cold took four node edges of 8 to 10 ns each to resolve,
+* so q_clk rose over 20 ns late. At 0.1 pF the flop is ready about 7 ns after
+* the clear ends and clock to output is about 5 ns there.
+XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends spwm_dff

@@ -264,9 +264,35 @@ CKV edge, set and clear inside one time step
    CKV edge came after a stretch of 10 ns steps, and one step of about 4 ns
    took CKV from 0 to VDD, set the latch and cleared the selector, so the
    q_vco pulse never appeared in the waveform although the latch set
-   correctly. A step limit of 5, 3 or 2 ns each gave no fault in one load5
-   run at ff_hot. The limit is not chosen yet, and the two selector rows are
-   listed as open.
+   correctly. The converter benches now take a 5 ns step limit, for the
+   reason in the next entry.
+
+Operating point moved with the time step
+   vpos at ff_hot (code 5) settled at VE 2 mV higher and switched 2.7 %
+   faster with steps up to the 10 ns print step (647 kHz, 90.40 %) than
+   with a 5 ns limit (629 kHz, 90.73 %) or a 2 ns limit (630 kHz, 90.74 %),
+   so the 10 ns steps misplaced the end of each pulse. load5 at tt gave the
+   same figures with all three (273.4 to 273.7 kHz, 90.05 %). The converter
+   benches take the 5 ns limit, which costs about a fifth more iterations.
+
+Selector flop late after its clear
+   With the 5 ns limit, vpos at ss_cold still counted two selector faults at
+   codes 1 and 2, each a q_clk rise 21 to 22 ns after its CLK edge. The clear
+   had ended 6 ns before the edge, and with 0.3 pF on every node the flop
+   needed four node edges of 8 to 10 ns each at ss_cold (n4 falls, n1 rises,
+   then n2 falls and Q rises) before its output moved. This is a recovery
+   race of the real circuit, not of the integration. The flop nodes now carry
+   0.1 pF (7 um by 7 um), and at ss_cold the flop is ready about 7 ns after
+   the clear ends and answers its clock in about 5 ns, so no edge can come
+   out later than about 13 ns.
+
+Latch came back set after a short reset
+   With the 5 ns limit, load5_forced at ff_hot ran at 1244 kHz: after a pulse
+   of minimum width, ON dropped for under 1 ns and the latch came back set.
+   ON was a buffer of q, so it fell as soon as q did, the ramp and the sense
+   output reset, and the comparator ended the reset before q_n had risen to
+   hold the latch. ON now comes from q_n through an inverter, so the reset
+   lasts until the latch has turned.
 
 Set pulse cut short by its own clear
    The selector clear came from set itself, so the flop that caused the set

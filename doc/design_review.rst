@@ -316,3 +316,61 @@ change (the CI run).
        overshoot_up_pct 1.9 and error_up_pct 0.23 after the step back, not
        yet analysed. The run at ss_cold was stopped unfinished, and tt has
        not been run. Open.
+
+Review of the corners work (G1 to G5)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, latest result
+   * - G1
+     - review_dim took the new code's target from a sample inside its 2 ns
+       edge, so its 10.7 % undershoot at tt and ff_hot was not a figure of
+       the converter. Read from the waveform, VE sat on the lower clamp for
+       150 us after the step from 5 to 2 and VPOS bottomed 2.2 % under the
+       new code.
+     - serious
+     - The measurement reads each target 0.1 us after its edge starts. The
+       lower VE clamp is still 15 mV under VC0, about 0.1 V under the level
+       where SPWM switching stops.
+     - pytest test_dim_target_read_after_its_edge (targets sampled inside
+       both edges must read 2.2 and 2.5 V): pass. review_dim has not been
+       run again since. Open for the clamp.
+   * - G2
+     - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
+       about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
+     - serious
+     - Not made yet: the clamp should sit at VC0 plus an offset from the
+       bias.
+     - None yet. Open.
+   * - G3
+     - spwm_dff carried 0.3 pF on each of its six nodes for the simulator's
+       sake, and 3 of 49 CI converter runs still counted selector faults.
+     - serious
+     - Decided by the runs in the simulation cost document and the design
+       notes: the converter benches take a 5 ns step limit, which their
+       accuracy needs anyway (the 10 ns steps moved fsw by 2.7 % at ff_hot),
+       and the flop nodes carry 0.1 pF, because at 0.3 pF a clear released
+       just before a CLK edge made q_clk 21 ns late at ss_cold. The latch
+       drives ON from q_n. MIM area of the logic: about 1,570 um2 (30 flop
+       nodes and 2 latch nodes of 49 um2 each), against about 4,400 um2
+       before.
+     - selector_faults in every converter run of CI.
+   * - G4
+     - The review decks start VE and VPOS at tt levels, so at ss_cold and
+       ff_hot their first tens of microseconds are a start transient.
+     - serious
+     - Not made yet.
+     - None yet. Open.
+   * - G5
+     - pmos_ron and nmos_ron miss at tt and ff_hot and gate_charge at ff_hot,
+       and wider switches trade one miss for the other.
+     - serious
+     - Attempts recorded in the design notes.
+     - power_ron at each corner.

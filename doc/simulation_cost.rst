@@ -2,12 +2,73 @@ Simulation cost
 ===============
 
 Every bench runs one ngspice process on one thread, with the KLU sparse
-solver. The converter benches use Gear integration, device bypass and the
-default truncation tolerances (trtol = 7, chgtol = 1e-14), with the 10 ns
-print step as the only step limit. The flip-flops of the logic carry about
-0.3 pF on each node and the set latch about 0.1 pF, so that they hold their
-state through long steps (see the design notes); the runs below back the
-choice.
+solver. The converter benches use Gear integration, device bypass, the
+default truncation tolerances (trtol = 7, chgtol = 1e-14) and a 5 ns step
+limit. The flip-flops of the logic carry about 0.1 pF on each node and the
+set latch about 0.1 pF (see the design notes). The runs below back these
+choices. CPU seconds depend strongly on how many runs share the machine: the
+same deck took 103 s alone and 300 to 400 s with thirteen other runs on the
+8-core machine, while its Newton iterations stay within a few per cent. The
+iterations are therefore the figure to compare.
+
+Step limit of the converter benches
+-----------------------------------
+
+Each row is one run of the deck that ``signoff sim`` wrote, rerun with only
+the step limit changed (``.tran 10n tstop 0 tmax``), with three or four
+other runs on the machine. The flops carried 0.3 pF per node here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Step limit
+     - Iterations
+     - CPU seconds
+     - Result
+   * - vpos code 5, ff_hot
+     - 20 ns
+     - 71 600
+     - 116
+     - 664 kHz, 86.82 %, 3 selector faults
+   * - vpos code 5, ff_hot
+     - 10 ns (the print step)
+     - 78 300
+     - 118
+     - 647 kHz, 90.40 %, 0 faults
+   * - vpos code 5, ff_hot
+     - 5 ns (the benches)
+     - 90 700
+     - 140
+     - 629 kHz, 90.73 %, 0 faults
+   * - vpos code 5, ff_hot
+     - 2 ns
+     - 102 900
+     - 154
+     - 630 kHz, 90.74 %, 0 faults
+   * - load5, tt
+     - 10 ns
+     - 81 400
+     - 119
+     - 273.7 kHz, 90.05 %, 0 faults
+   * - load5, tt
+     - 5 ns
+     - 86 700
+     - 133
+     - 273.4 kHz, 90.05 %, 0 faults
+   * - load5, tt
+     - 2 ns
+     - 112 600
+     - 188
+     - 273.7 kHz, 90.05 %, 0 faults
+
+At ff_hot the 10 ns steps moved the switching frequency by 2.7 % and the
+efficiency by 0.3 points, while 5 and 2 ns agree, so the benches take 5 ns.
+Two other changes were tried on the same vpos run and not taken. Without the
+extracted capacitors of the standard cells the run took 100 s against 118 s
+(10 ns) and 131 s against 140 s (5 ns), for 1823 fewer capacitors, but the
+cells would then be simulated without their own wiring. vntol = 1e-5 with
+abstol = 1e-10 saved nothing (117 s) and counted 2 selector faults.
 
 Node capacitors without a step limit
 ------------------------------------
