@@ -24,7 +24,13 @@ xclr q_edge BLANK disable VSS VSS VDD VDD clear_b sky130_fd_sc_hd__nor3_1
 xsetn q_edge BLANK VSS VSS VDD VDD set_b sky130_fd_sc_hd__nor2_1
 
 * selector flip-flops, D tied high
-xffclk VDD VSS CLK VDD clear_b VDD q_clk q_clk_n spwm_dff
+* The flop on CLK carries 0.1 pF a node (side 7 um), the others 0.3 pF
+* With 0.3 pF a clear released just before a CLK edge at ss_cold took four
+* node edges of 8 to 10 ns to resolve, so q_clk rose over 20 ns late. At
+* 0.1 pF it is ready about 7 ns after the clear and answers CLK in about 5 ns.
+* The flop on CKV keeps 0.3 pF, because with 0.1 pF it set at a falling CKV
+* edge at ff_hot, in a time step in which the VCO's restore stage switched.
+xffclk VDD VSS CLK VDD clear_b VDD q_clk q_clk_n spwm_dff side=7
 xffvco VDD VSS CKV VDD clear_b VDD q_vco q_vco_n spwm_dff
 xforce q_vco FORCE_PWM VSS VSS VDD VDD q_vco_eff sky130_fd_sc_hd__or2_1
 
@@ -79,23 +85,20 @@ xsel7 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__and3_1
 * charge moved that the simulator's truncation-error control did not see it.
 * Here every node is a static gate output: n1/n2 and n3/n4 are the input
 * latches, Q/QB the output latch.
-.subckt spwm_dff VDD VSS CLK D RB SB Q QB
+.subckt spwm_dff VDD VSS CLK D RB SB Q QB side=12
 xn1 SB n4 n2 VSS VSS VDD VDD n1 sky130_fd_sc_hd__nand3_1
 xn2 n1 CLK RB VSS VSS VDD VDD n2 sky130_fd_sc_hd__nand3_1
 xn3 n2 CLK n4 VSS VSS VDD VDD n3 sky130_fd_sc_hd__nand3_1
 xn4 n3 D RB VSS VSS VDD VDD n4 sky130_fd_sc_hd__nand3_1
 xq SB n2 QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand3_1
 xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
-* about 0.1 pF on every node (MIM, 7 um by 7 um)
-* The capacitors keep a latch from turning over in a long time step while
-* Newton's iterates swing elsewhere. With 0.3 pF a clear released just before
-* a CLK edge at ss_cold took four node edges of 8 to 10 ns each to resolve,
-* so q_clk rose over 20 ns late. At 0.1 pF the flop is ready about 7 ns after
-* the clear ends and clock to output is about 5 ns there.
-XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* about 0.3 pF on every node (MIM, 12 um by 12 um by default)
+* A change of state then moves about 0.54 pC, so a latch holds while Newton's
+* iterates swing elsewhere in a long time step. Clock to output is 3 to 12 ns.
+XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCQB QB VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 .ends spwm_dff

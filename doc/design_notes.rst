@@ -281,10 +281,16 @@ Selector flop late after its clear
    had ended 6 ns before the edge, and with 0.3 pF on every node the flop
    needed four node edges of 8 to 10 ns each at ss_cold (n4 falls, n1 rises,
    then n2 falls and Q rises) before its output moved. This is a recovery
-   race of the real circuit, not of the integration. The flop nodes now carry
-   0.1 pF (7 um by 7 um), and at ss_cold the flop is ready about 7 ns after
-   the clear ends and answers its clock in about 5 ns, so no edge can come
-   out later than about 13 ns.
+   race of the real circuit, not of the integration. With 0.1 pF on every
+   flop node the flop is ready about 7 ns after the clear ends and answers
+   its clock in about 5 ns at ss_cold, and the eight vpos runs there had no
+   fault. At ff_hot, though, the flop on CKV then set with no rising CKV
+   edge: 1 to 4 times in each vpos run at codes 0, 2, 3, 5, 6 and 7 and 5
+   times in load50. In a 2 ns step in which the VCO's restore stage
+   switched, q_vco rose to 1.6 V while CKV was still high, and the extra
+   pulses kept those vpos runs from settling. Only the flop on CLK now
+   carries 0.1 pF, whose clock comes from the pin with its own breakpoints,
+   and the flops on CKV, ZC and the timeout keep 0.3 pF.
 
 Latch came back set after a short reset
    With the 5 ns limit, load5_forced at ff_hot ran at 1244 kHz: after a pulse

@@ -355,12 +355,14 @@ Review of the corners work (G1 to G5)
      - serious
      - Decided by the runs in the simulation cost document and the design
        notes: the converter benches take a 5 ns step limit, which their
-       accuracy needs anyway (the 10 ns steps moved fsw by 2.7 % at ff_hot),
-       and the flop nodes carry 0.1 pF, because at 0.3 pF a clear released
-       just before a CLK edge made q_clk 21 ns late at ss_cold. The latch
-       drives ON from q_n. MIM area of the logic: about 1,570 um2 (30 flop
-       nodes and 2 latch nodes of 49 um2 each), against about 4,400 um2
-       before.
+       accuracy needs anyway (the 10 ns steps moved fsw by 2.7 % at ff_hot).
+       The flops on CKV, ZC and the timeout keep 0.3 pF a node, because
+       with 0.1 pF the flop on CKV set with no clock edge at ff_hot. The
+       flop on CLK carries 0.1 pF, because at 0.3 pF a clear released just
+       before a CLK edge made q_clk 21 ns late at ss_cold. The latch drives
+       ON from q_n. MIM area of the logic: about 3,850 um2 (24 flop nodes of
+       144 um2, 6 of 49 um2 and 2 latch nodes of 49 um2), half the drawn
+       sense core, a figure for the datasheet.
      - selector_faults in every converter run of CI.
    * - G4
      - The review decks start VE and VPOS at tt levels, so at ss_cold and

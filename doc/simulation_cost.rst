@@ -4,8 +4,8 @@ Simulation cost
 Every bench runs one ngspice process on one thread, with the KLU sparse
 solver. The converter benches use Gear integration, device bypass, the
 default truncation tolerances (trtol = 7, chgtol = 1e-14) and a 5 ns step
-limit. The flip-flops of the logic carry about 0.1 pF on each node and the
-set latch about 0.1 pF (see the design notes). The runs below back these
+limit. The selector flop on CLK carries about 0.1 pF on each node, the other
+flops 0.3 pF and the set latch 0.1 pF (see the design notes). The runs below back these
 choices. CPU seconds depend strongly on how many runs share the machine: the
 same deck took 103 s alone and 300 to 400 s with thirteen other runs on the
 8-core machine, while its Newton iterations stay within a few per cent. The
