@@ -30,6 +30,9 @@ COUT cout_int 0 10u
 CLSON lson 0 20f
 .ic v(vpos)=2.5 v(cout_int)=2.5 v(lx)=2.5 v(sw)=2.5
 
+* gate charge reservoir at its working level, as after the first cycles of a run
+.ic v(xdrv.res)={0.44*vbat}
+
 .save v(gp) v(gn) v(vb) i(VIQ) v(sw) v(lson)
 .option method=gear
 
