@@ -96,6 +96,7 @@ XPR_N GP p_tn RES PGND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=3
 XPR_P GP p_tp RES VBAT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=206 ps=226
 
 * GP pull-up, on once the delayed command agrees and the reservoir switch is off
+* Sized so the 10 to 90 % edge, reservoir window included, stays under 5 ns.
 XPU_P1 p_ug pc VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.2 ps=55.7
 XPU_P2 p_ug p_cd VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.2 ps=55.7
 XPU_P3 p_ug p_toff VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=5.22 as=7.83 pd=37.2 ps=55.7

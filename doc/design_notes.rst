@@ -109,6 +109,105 @@ Power stage over the gate-charge budget
    were sized down to the ss_cold on-resistance limits with about 5 % margin
    (PMOS 1360 fingers, NMOS 540). The gate energy is still 0.55 nJ at ff_hot.
 
+Switch budgets out of reach by width alone
+   With 1360 PMOS and 540 NMOS fingers the PMOS read 0.469 ohm at tt and 0.464
+   ohm at ff_hot (limit 0.45), the NMOS 0.375 and 0.396 ohm (limit 0.35), and
+   the gate energy 0.554 nJ at ff_hot (limit 0.5). On-resistance falls as 1/W
+   and gate charge grows as W, so at the shortest g5v0d10v5 channel (0.5 um)
+   their product is set by the gate drive and by the way the charge is
+   supplied. With every coulomb taken from VBAT (E = Qg x VBAT), meeting both
+   on-resistance limits by width needs at least 1.04 times the PMOS and 1.13
+   times the NMOS, about 0.59 nJ at ff_hot by the ideal-source measure of the
+   time. The PMOS finger count is also tied to the sense-FET (K = 680), so its
+   width cannot change inside power_stage. The next three entries are the
+   changes tried.
+
+Gate drive above VBAT or below PGND (not built)
+   Conductance follows W(Vgs - Vt) only at low drive. At L = 0.5 um the
+   mobility falls with the vertical field, so at ff_hot the 640-finger NMOS
+   goes only from 0.333 to 0.297 ohm when GN is raised from 4.2 to 5.5 V,
+   while its gate charge grows from 44.6 to 59.1 pC. From a doubler on VBAT
+   each coulomb at 5.5 V costs 2 x VBAT, so Ron x E grows from 62 to
+   147 ohm pJ, and an ideal 5.5 V rail would still give 96 ohm pJ. Twelve
+   percent more width buys the same on-resistance for about 22 pJ. GP at
+   -0.4 V brings the PMOS to 0.432 ohm at tt and 0.437 ohm at ff_hot, but the
+   extra 8.8 pC at ff_hot is drawn once from a negative rail and again from
+   VBAT, about 55 pJ per cycle even with the reservoir of the next entry, and
+   the GP pull-down would need an isolated p-well. Neither drive was built.
+   The figures come from ideal gate sources on power_stage at tt and ff_hot,
+   in a scratch copy of the earlier power_ron gate-charge deck that is not in
+   the repository.
+
+Gate charge drawn from VBAT at every edge (kept)
+   The driver charged each gate from VBAT and emptied it into PGND, so each
+   cycle cost Qg x VBAT. Each gate now moves in two steps. For about 2 ns
+   after a command edge (two inverters at L = 2.5 um) a transmission gate joins
+   it to the reservoir RES, 110 MIM units of 30 um by 30 um (about 200 pF),
+   and only then does the pull-up or pull-down take it to its rail. A rail
+   device turns on only once the window has closed, so RES has no path to
+   either rail. RES settles where the charge it gives at the rising edges
+   equals what it takes back at the falling ones, 0.42 to 0.46 x VBAT. For a
+   linear gate capacitance Cg and reservoir Cres the energy per cycle is
+   Cg x VBAT^2 / (1 + k) with k = Cres / (Cres + Cg), and Cres is about nine
+   times the GP capacitance, so each gate costs about 0.53 of what it did.
+   The window, the 200 um and 100 um switch pairs and the wider pull-ups
+   (240 um for GP, 150 um for GN, to keep the edges under 5 ns) add switching
+   energy of their own.
+
+   power_ron now measures qg_nj through the driver. The driver's own supply
+   pin is integrated over four 1 MHz cycles at 60 % duty with a 100 mA sink at
+   SW, so both edges of both gates, the reservoir, the level shifters and the
+   static current are counted, and the energy RES loses over those cycles is
+   added back. RES starts at 0.44 x VBAT. The previous driver reads 0.423,
+   0.337 and 0.611 nJ at tt, ss_cold and ff_hot in this bench, against 0.388,
+   0.311 and 0.554 nJ from the ideal gate sources of the earlier deck.
+   driver_dead also starts RES at 0.44 x VBAT. Started from 0 V, RES was
+   still at 0.39 V at the first GN rise (tt), next to the 10 % level, so GN
+   paused there and the GN fall time read negative.
+
+   With the 540-finger NMOS (signoff sim signoff/akispwm.toml power_ron
+   --corner <corner> --samples 0):
+
+   =========  =========  =========  =====
+   Corner     ron_p_ohm  ron_n_ohm  qg_nj
+   =========  =========  =========  =====
+   tt         0.469      0.375      0.323
+   ss_cold    0.434      0.331      0.262
+   ff_hot     0.464      0.396      0.464
+   =========  =========  =========  =====
+
+NMOS short of its limit at ff_hot (kept)
+   The NMOS on-resistance is highest at ff_hot, where the mobility lost at
+   85 C outweighs the 4.2 V drive. With the energy returned by the reservoir
+   the NMOS went from 540 to 640 fingers, which costs 0.017 nJ at ff_hot.
+   Finger width is no lever. On 1000 um of either device, 20 to 50 um fingers
+   lower the PMOS on-resistance by 1.6 % against 10 um and leave the gate
+   charge within 1 %, but the PMOS fingers stay matched to the sense-FET, and
+   7 to 10 um is already the best NMOS finger. The same commands and
+   signoff sim signoff/akispwm.toml driver_dead --corner <corner> --samples 0
+   give:
+
+   =========  =========  =========  =====  =======  =======  =======  =======
+   Corner     ron_p_ohm  ron_n_ohm  qg_nj  dead_pn  dead_np  edge_gp  edge_gn
+   =========  =========  =========  =====  =======  =======  =======  =======
+   tt         0.469      0.315      0.335  10.6 ns  9.1 ns   3.7 ns   3.4 ns
+   ss_cold    0.434      0.279      0.273  10.5 ns  8.4 ns   3.6 ns   3.9 ns
+   ff_hot     0.464      0.334      0.481  9.8 ns   8.7 ns   3.8 ns   3.2 ns
+   =========  =========  =========  =====  =======  =======  =======  =======
+
+   load50 at tt (signoff sim signoff/akispwm.toml load50 --corner tt
+   --samples 0) reads 93.9 % efficiency, 2.43 mV ripple, 1000 kHz and no
+   selector fault.
+
+PMOS on-resistance still over its limit
+   The PMOS reads 0.469 ohm at tt and 0.464 ohm at ff_hot against 0.45. GP
+   below PGND would meet it but puts the gate energy near 0.54 nJ at ff_hot
+   (see the entry on gate drive above VBAT or below PGND). More fingers change K, and with it Rs and the ramp
+   resistor in isense_core, which power_stage cannot do alone. With 1440
+   fingers (K = 720) and this driver, a scratch netlist read 0.443 ohm at tt
+   and 0.438 ohm at ff_hot, with 0.497 nJ at ff_hot, under 1 % from the
+   gate-energy limit. That netlist is not in the repository.
+
 Dead time of 3 ns
    The adaptive non-overlap only waited for the gate delays. Long-channel
    inverter pairs in each gate sense now set 7 to 9 ns.
