@@ -49,8 +49,9 @@ XRF VC0 vc0_filt VSS sky130_fd_pr__res_high_po w=0.35 l=219
 XCF vc0_filt VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * VC0 is read by a gate only, so a non-inverting stage rebuilds it across a
-* 1.26 Mohm divider. H = 3.15 VC0 and P = 1.45 VC0 then follow VC0 by ratio
-* instead of depending on the bias current. 2 uA tail, 1 pF Miller capacitor.
+* 1.26 Mohm divider. H = 3.15 VC0, P = 1.45 VC0 and L = 0.92 VC0 then follow
+* VC0 by ratio instead of depending on the bias current. 2 uA tail, 1 pF Miller
+* capacitor.
 XMGT gt pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGA go vc0_filt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGB gc lt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,18 +62,21 @@ XMGI lh pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 XCM go lh sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XR3 lh lp VSS sky130_fd_pr__res_high_po w=0.35 l=697.5
 XR4 lp lt VSS sky130_fd_pr__res_high_po w=0.35 l=183.9
-XR5 lt VSS VSS sky130_fd_pr__res_high_po w=0.35 l=409.9
+XR5 lt ll VSS sky130_fd_pr__res_high_po w=0.35 l=32.8
+XR6 ll VSS VSS sky130_fd_pr__res_high_po w=0.35 l=377.1
 
 * Lower clamp
-* At the clamp MLD must sink the whole 10 uA tail, so MLA carries about 60 %
-* of its 2.5 uA and VE sits 15 mV below VC0. MLO swallows the first 0.4 uA of
-* MLA, so the clamp leaks nothing into n1 once VE is 0.1 V above VC0.
+* MLB reads L = 0.92 VC0 and MLO sinks half the tail, so the clamp draws
+* nothing from n1 until VE is about 4 mV below VC0, and the 16x mirror takes
+* the whole 10 uA tail about 36 mV below it. VE then falls under the
+* comparator's level at a set (VC0) on a few mV of VPOS error, and FORCE_PWM
+* skips pulses at no load.
 XMLT ls pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMLA lc VE ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMLB VSS vc0_filt ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMLB VSS ll ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 * Upper clamp
 * Same sizes against H. MUD sinks from the mirror diode, so the mirror lifts
