@@ -57,20 +57,20 @@ Lower clamp held VE above the skip level
    ss_cold. C1 was not what slowed VE. FB stood at its open ladder level, 20.9
    mV above VREF at 150 us, so C1 carried no current, and VE was still 54.5 mV
    above VC0, falling only as fast as VPOS rose. The lower clamp held it there.
-   Its pair began to draw from n1 about 90 mV above VC0, and in a DC sweep of FB
-   at tt it put VE 89, 55 and 22 mV above VC0 with 1, 20 and 49 mV of FB error.
-   A set is skipped only while VE is below VC, which sat 0.2 mV above VC0
-   before each CLK edge. The clamp pair now reads L = 0.92 VC0 from a tap of
-   the level divider, MLO sinks half its tail, and the mirror is 16x. VE then
-   sits 5.4, 21 and 36 mV below VC0 at the same errors (ss_cold and ff_hot
-   within 2 mV), and review_skip at ss_cold and 0.5 mA skips 72 of 150 pulses
-   with VPOS within 0.72 %. The ea_loop figures moved by under 0.2 dB, 0.01 MHz
-   and 0.1 degree, and load5 at tt settled with VE at 0.375 V, its typed start.
-   The old figures came from the review_skip deck with FB, VC and VC0 saved,
-   run at tt and 0.5 mA. The new ones are from ``signoff sim
-   benches/review.toml review_skip --corner ss_cold --samples 0 --at
-   load_ma=0.5`` and ``signoff sim signoff/akispwm.toml load5 --corner tt
-   --samples 0``.
+   Its pair began to draw from n1 about 90 mV above VC0, and in a DC sweep of
+   FB at tt it put VE 89, 55 and 22 mV above VC0 with 1, 20 and 49 mV of FB
+   error. A set is skipped only while VE is below VC, which sat 0.2 mV above
+   VC0 before each CLK edge. The clamp pair now reads L = 0.92 VC0 from a tap
+   of the level divider, MLO sinks half its tail, and the mirror is 16x. VE
+   then sits 5.4, 21 and 36 mV below VC0 at the same errors (ss_cold and ff_hot
+   within 2 mV from 4 mV of error on). The skip bench skips 66 of 150 pulses at
+   tt and no load, with VPOS within 0.28 %, and 72 of 150 at ss_cold and 0.5 mA,
+   within 0.72 %. The ea_loop figures moved by under 0.2 dB, 0.01 MHz and 0.1
+   degree, and load5 at tt settled with VE at 0.375 V, its typed start. The old
+   figures came from the review_skip deck with FB, VC and VC0 saved, run at tt
+   and 0.5 mA. The new ones are from ``signoff sim benches/review.toml
+   review_skip --corner C --samples 0 --at load_ma=L`` and ``signoff sim
+   signoff/akispwm.toml load5 --corner tt --samples 0``.
 
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
