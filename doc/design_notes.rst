@@ -64,13 +64,14 @@ Lower clamp held VE above the skip level
    of the level divider, MLO sinks half its tail, and the mirror is 16x. VE
    then sits 5.4, 21 and 36 mV below VC0 at the same errors (ss_cold and ff_hot
    within 2 mV from 4 mV of error on). The skip bench skips 66 of 150 pulses at
-   tt and no load, with VPOS within 0.28 %, and 72 of 150 at ss_cold and 0.5 mA,
-   within 0.72 %. The ea_loop figures moved by under 0.2 dB, 0.01 MHz and 0.1
-   degree, and load5 at tt settled with VE at 0.375 V, its typed start. The old
-   figures came from the review_skip deck with FB, VC and VC0 saved, run at tt
-   and 0.5 mA. The new ones are from ``signoff sim benches/review.toml
-   review_skip --corner C --samples 0 --at load_ma=L`` and ``signoff sim
-   signoff/akispwm.toml load5 --corner tt --samples 0``.
+   tt and no load, with VPOS within 0.28 %, 72 of 150 at ss_cold and 0.5 mA,
+   within 0.72 %, and 96 of 150 at ff_hot and 0.5 mA, within 0.18 %. The
+   ea_loop figures moved by under 0.2 dB, 0.01 MHz and 0.1 degree, and load5 at
+   tt settled with VE at 0.375 V, its typed start. The old figures came from
+   the review_skip deck with FB, VC and VC0 saved, run at tt and 0.5 mA. The
+   new ones are from ``signoff sim benches/review.toml review_skip --corner C
+   --samples 0 --at load_ma=L`` and ``signoff sim signoff/akispwm.toml load5
+   --corner tt --samples 0``.
 
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
