@@ -36,7 +36,8 @@ svpos0 vpos_start vpos ve_hold 0 vpos_switch
 * The operating point holds EN high, so the EA is not parked. The latch and the
 * selector, timeout and zero-current flops are bistable, so their inner nodes get
 * the state after a finished cycle: latch reset, selector and timeout flops clear,
-* zc_done set. The VCO ring starts one stage before the CKV edge.
+* zc_done set. The VCO ring starts one stage before the CKV edge, and the
+* driver's charge reservoir at its working level.
 .ic v(xdut.xlogic.q)=0 v(xdut.xlogic.q_n)={vdd}
 .ic v(xdut.xlogic.q_clk)=0 v(xdut.xlogic.q_clk_n)={vdd}
 .ic v(xdut.xlogic.q_vco)=0 v(xdut.xlogic.q_vco_n)={vdd}
@@ -45,6 +46,7 @@ svpos0 vpos_start vpos ve_hold 0 vpos_switch
 .ic v(xdut.xlogic.q_zc)={vdd} v(xdut.xlogic.q_zc_n)=0
 .ic v(xdut.xvco.ring_1)=0 v(xdut.xvco.ring_2)={vdd} v(xdut.xvco.ring_3)=0
 .ic v(xdut.xvco.ring_4)={vdd} v(xdut.xvco.ring_5)={vdd}
+.ic v(xdut.xdriver.res)={0.44 * vbat}
 
 * Gear, KLU and device bypass, steps up to 5 ns
 * With steps up to the 10 ns print step, vpos at ff_hot settled 2 mV higher in
