@@ -87,17 +87,17 @@ First review (R1 to R11)
        blanking time, which pumps VPOS up.
      - serious
      - The set is gated by the unblanked comparator, so no pulse issues while
-       VE is below VC0.
+       VE is below VC0. The lower VE clamp sits at 0.92 VC0 with a sharp
+       knee, so a small positive error takes VE below VC0.
      - Row logic_skip (bench logic_set, all corners): 0 pulses, met.
-       make review (review_skip, FORCE_PWM at 0 and 0.5 mA, 150 us): largest
-       VPOS error 1.9 % and 1.7 %, within 3 %, but every CLK edge gave a
-       pulse (150 of 150). VE falls by only 0.15 mV/us and is still 57 mV
-       above VC0 at the end, so no pulse was skipped and VPOS is still rising.
-       It would pass 3 % at roughly 250 to 300 us (a 300 us run was not
-       finished). At ss_cold: 2.28 % at 0 mA and 5.17 % at 0.5 mA (VPOS still
-       rising, 2.626 V at 150 us), with 150 and 149 pulses. At ff_hot:
-       0.22 % and 0.08 %, with 150 pulses each. No pulse is skipped at
-       either corner, and 0.5 mA at ss_cold misses 3 %. Open.
+       make review (review_skip, FORCE_PWM, 150 us). Before the lower clamp
+       was moved, every CLK edge gave a pulse at every corner and VPOS rose
+       5.17 % above its code at ss_cold and 0.5 mA, because the lower clamp
+       held VE 55 mV above VC0 at 20 mV of FB error (see the design notes).
+       With the clamp at 0.92 VC0: 66 of 150 pulses skipped at tt and 0 mA
+       (VPOS within 0.28 %), 72 at ss_cold and 0.5 mA (0.72 %) and 96 at
+       ff_hot and 0.5 mA (0.18 %), met. Not run with the new clamp: tt at
+       0.5 mA, ss_cold and ff_hot at 0 mA.
    * - R7
      - At power-up the latch and flops can come up set and the shifters
        undefined; with EN low the EA winds to a rail.
@@ -114,7 +114,14 @@ First review (R1 to R11)
        peak current 108 mA, overshoot 1.42 % and 1.98 %, largest error after
        EN 1.79 %. At ff_hot: 196 mA, overshoot 2.62 % and 3.03 % with
        FORCE_PWM high, which misses 3 %, largest error after EN 1.15 %.
-       Open for FORCE_PWM at ff_hot.
+       Open for FORCE_PWM at ff_hot. A soft start that let the upper clamp
+       rise from the park level after PARK fell was tried (not kept): the
+       overshoot fell to 2.63 % and the peak current to 144 mA at ff_hot, but
+       the upper clamp's soft knee let VE pass the soft-start level by 86 mV,
+       and with a sharpened upper clamp VE reached 0.614 V. The park level at
+       release read 0.448 V instead of about 0.39 V, because the clamp level
+       generator had not settled while VDD ramped. review_powerup has not
+       been run with the present cells.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
@@ -246,14 +253,15 @@ change (the CI run).
    * - F4
      - The on-resistance rows ran only at ss_cold, their best corner.
      - serious
-     - The pmos_ron and nmos_ron rows now run at every corner. The switches
-       and driver are unchanged.
-     - power_ron, now driving the switches through the driver from the core
-       rail, in the CI run: PMOS 0.434 / 0.469 / 0.464 ohm and NMOS 0.331 /
-       0.375 / 0.396 ohm at ss_cold / tt / ff_hot against 0.45 and 0.35,
-       missed at tt and ff_hot. make crossings: 0.618 / 0.499 ohm at
+     - The pmos_ron and nmos_ron rows run at every corner. The driver
+       charges each gate in two steps through a shared 200 pF reservoir, and
+       the NMOS has 640 fingers (see the design notes).
+     - power_ron, driving the switches through the driver, with qg_nj
+       measured through the driver (signoff sim ... power_ron): PMOS 0.434 /
+       0.469 / 0.464 ohm, NMOS 0.279 / 0.315 / 0.334 ohm at ss_cold / tt /
+       ff_hot against 0.45 and 0.35. nmos_ron met, pmos_ron missed at tt and
+       ff_hot. make crossings (before these changes): 0.618 / 0.499 ohm at
        ss_hot_3v3 (the hot low-battery case). R4 at ss_hot_3v3 is not run.
-       Listed as pending.
    * - F5
      - The VCO folded back at ss_cold.
      - serious
@@ -337,8 +345,8 @@ Review of the corners work (G1 to G5)
        new code.
      - serious
      - The measurement reads each target 0.1 us after its edge starts. The
-       lower VE clamp is still 15 mV under VC0, about 0.1 V under the level
-       where SPWM switching stops.
+       lower VE clamp now sits at 0.92 VC0 for the skip at no load (R6),
+       still about 0.1 V under the level where SPWM switching stops.
      - pytest test_dim_target_read_after_its_edge (targets sampled inside
        both edges must read 2.2 and 2.5 V): pass. review_dim has not been
        run again since. Open for the clamp.
@@ -374,5 +382,16 @@ Review of the corners work (G1 to G5)
      - pmos_ron and nmos_ron miss at tt and ff_hot and gate_charge at ff_hot,
        and wider switches trade one miss for the other.
      - serious
-     - Attempts recorded in the design notes.
-     - power_ron at each corner.
+     - Three attempts, recorded with their arithmetic in the design notes:
+       gate drive above VBAT or below PGND (worked out with ideal gate
+       sources, not built, because it costs more energy than width); a
+       driver that charges each gate in two steps through a 200 pF
+       reservoir (kept, about 0.1 mm2 of MIM); the NMOS at 640 fingers
+       (kept). The PMOS finger count is tied to the sense ratio K = 680; at
+       1440 fingers (K = 720) a netlist outside the project read 0.443 /
+       0.438 ohm at tt / ff_hot and 0.497 nJ, which needs Rs and the ramp
+       resistor of the drawn core changed.
+     - power_ron (signoff sim ... power_ron --corner C): ron_p 0.469 / 0.434
+       / 0.464 ohm, ron_n 0.315 / 0.279 / 0.334 ohm, qg 0.335 / 0.273 /
+       0.481 nJ at tt / ss_cold / ff_hot. nmos_ron and gate_charge met,
+       pmos_ron open with its best figure 0.469 ohm.

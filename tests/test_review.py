@@ -126,13 +126,19 @@ def test_command_missing_file_fails():
 
 
 # DIM_P step with a known undershoot and overshoot
-def test_dim_step_figures():
-    time = np.arange(0.0, 300e-6, 0.1e-6)
-    target = np.where((time >= 10e-6) & (time < 200e-6), 2.2, 2.5)
+def dim_figures_with_dips(time, target):
+    """Figures of a VPOS that follows target but for a 2 % dip after the step down
+    and a 1 % peak after the step back up."""
     vpos = target.copy()
     vpos[(time > 150e-6) & (time < 160e-6)] = 2.2 * (1 - 0.02)
     vpos[(time > 210e-6) & (time < 215e-6)] = 2.5 * (1 + 0.01)
-    figures = review.dim_figures({"time": time, "vpos": vpos, "target": target})
+    return review.dim_figures({"time": time, "vpos": vpos, "target": target})
+
+
+def test_dim_step_figures():
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    target = np.where((time >= 10e-6) & (time < 200e-6), 2.2, 2.5)
+    figures = dim_figures_with_dips(time, target)
     assert figures["undershoot_down_pct"] == pytest.approx(2.0, abs=1e-6)
     assert figures["overshoot_up_pct"] == pytest.approx(1.0, abs=1e-6)
     assert figures["error_down_pct"] == pytest.approx(0.0, abs=1e-6)
@@ -146,10 +152,7 @@ def test_dim_target_read_after_its_edge():
     time = np.unique(np.concatenate((coarse, inside)))
     target = np.interp(time, [0, 10e-6, 10e-6 + 2e-9, 200e-6, 200e-6 + 2e-9, 300e-6],
                        [2.5, 2.5, 2.2, 2.2, 2.5, 2.5])
-    vpos = target.copy()
-    vpos[(time > 150e-6) & (time < 160e-6)] = 2.2 * (1 - 0.02)
-    vpos[(time > 210e-6) & (time < 215e-6)] = 2.5 * (1 + 0.01)
-    figures = review.dim_figures({"time": time, "vpos": vpos, "target": target})
+    figures = dim_figures_with_dips(time, target)
     assert figures["low_target_v"] == pytest.approx(2.2, abs=1e-9)
     assert figures["high_target_v"] == pytest.approx(2.5, abs=1e-9)
     assert figures["undershoot_down_pct"] == pytest.approx(2.0, abs=1e-6)
