@@ -497,6 +497,17 @@ Mismatch samples started from the nominal VPOS
    with a feedback source in the netlist instead fell into a state with the
    logic half-way and 185 mA from VDD.
 
+Two mismatch samples no longer settle
+   After the step limit, the logic, the driver and the lower clamp changed,
+   two of the eight vpos samples at code 0 (tt) drifted -1.07 and -1.15 mV
+   over their last ten periods. Their VE started 12 and 13 mV above where it
+   settled, VPOS rose 2 mV in the first 5 us while VE came down, and the
+   loop's slow root carried that through the run. Over the eight samples the
+   settled VE moves about 1.4 times the operating point's VC0, with up to
+   10 mV left over, so the VC0-relative start cannot place every sample. Not
+   fixed: a start that measures VE in a short first pass and restarts from
+   it would. The row is listed as open.
+
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with
    -31 degrees of margin printed 329 degrees and passed. The planted Miller

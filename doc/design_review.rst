@@ -9,10 +9,13 @@ unless a corner is named. The runs named as make targets are recorded here
 from their printed figures. The review runs at tt recorded under R1 to R11
 were made with the earlier circuit and integration settings (Gear, trtol =
 1, 1 ns step limit), before the changes recorded under F1 to F11, and have
-not been repeated. The review runs at ss_cold and ff_hot were made with the
-current circuit (the review decks without a step limit, each started from
-its own typed VE and VPOS, which are tt levels), by make review at each
-corner.
+not been repeated. The review runs at ss_cold and ff_hot were made by make
+review at each corner before the 5 ns step limit and the changes to the
+logic, the driver and the EA's lower clamp recorded under F6, G3 and G5
+(the review decks without a step limit, each started from its own typed VE
+and VPOS, which are tt levels), and have not been repeated since, except
+the skip runs under R6. The CI run named below is the whole ``.ci/run`` of
+the present circuit in a fresh clone.
 
 First review (R1 to R11)
 ------------------------
@@ -151,12 +154,13 @@ First review (R1 to R11)
      - serious
      - Only measured nodes are saved, the output and the EA are precharged,
        and each bench has its minutes.
-     - The cost table in the simulation cost document. In the CI run on two
-       cores, with 0.3 pF on the flop nodes and no step limit, a converter
-       transient took 2.2 to 6.3 CPU minutes (mean 3.3 for vpos, 3.2 for
-       load5) and the whole CI 184 CPU minutes and 94 minutes, inside the
-       2-core bound (318 CPU minutes with the 1 ns limit before). 29 of 49
-       runs still take over 3 CPU minutes. Open for the per-run aim.
+     - The cost table in the simulation cost document. In the CI run (8
+       cores, eight runs at a time, 5 ns step limit) a converter transient
+       took 2.7 to 4.6 CPU minutes (mean 3.7 for vpos, 2.9 for load5) and
+       the whole CI 185 CPU minutes and 24 minutes. With up to four other
+       runs on the machine a transient takes 2.1 to 2.5 CPU minutes, and the
+       2-core projection is about 130 CPU minutes; it has not been run
+       pinned to two cores. Open for the per-run aim.
 
 Second review (C1 to C3)
 ------------------------
@@ -231,9 +235,12 @@ change (the CI run).
        VC0 plus the corner's step, and VPOS at the run's own EA balance plus
        a correction by corner (see the design notes).
      - Converter rows in the CI run: all 24 vpos runs at the three corners,
-       load50 and load5 at every corner, and all 8 vpos and all 8 load5
-       mismatch samples settle (drift at most 0.48 mV). load5_forced at
-       ff_hot drifts 0.89 mV (a stretch row, not settled). Met for the rows.
+       load50 and load5 at every corner and all 8 load5 mismatch samples
+       settle (drift at most 0.49 mV). 6 of the 8 vpos samples at code 0
+       settle, and samples 1 and 6 drift -1.07 and -1.15 mV because their
+       VE starts 12 and 13 mV from where it settles (design notes), so
+       vpos_mismatch is open. load5_forced at ff_hot drifts 1.57 mV (a
+       stretch row, not settled).
    * - F2
      - ZCD trip spread -19.7 to +8.1 mA over eight samples.
      - serious
@@ -277,13 +284,13 @@ change (the CI run).
        was found in the integration: a latch of nodes under 3 fC could turn
        over in a converged step with no input moving (see the design notes).
        The selector, timeout and zero-current flops are now six-NAND
-       flip-flops. With 0.3 pF on every flop node (0.1 pF on the latch) the
-       1 ns limit is gone, backed by the runs in the simulation cost
-       document.
-     - selector_faults in the CI run without a limit: 0 in 46 of 49 runs,
-       and 2 in vpos at ss_cold (code 1) and 1 in load5 at ff_hot, where a
-       CKV edge, the set, the latch and the clear fell inside one 4 ns time
-       step. A 5, 3 or 2 ns limit gave no fault in one run each. Open.
+       flip-flops with 0.3 pF on every node (0.1 pF on the flop on CLK and
+       on the latch), and the converter benches take a 5 ns limit instead of
+       1 ns, backed by the runs in the simulation cost document.
+     - selector_faults in the CI run with the 5 ns limit, 0.1 pF on the
+       flop on CLK and ON from q_n: 0 in all 49 converter runs, met (rows
+       selector_vpos, selector_load50, selector_load5). Without the limit
+       the CI run before had 3 faults in 49 runs.
    * - F7
      - pfet_01v8 0.42/20 um had a fatal model error at ss_cold.
      - not rated serious
@@ -300,8 +307,8 @@ change (the CI run).
        capacitors.
      - zcd_trip prints zcd_vmax_v: 1.83 V (tt), 1.93 V (ss_cold), 2.02 V
        (ff_hot). Every converter bench now prints the same figure over its
-       run. In the CI run it reads 1.826 to 1.834 V at tt, 1.661 to 1.675 V
-       at ss_cold, and 2.011 to 2.013 V at ff_hot (XIG_N drain-source), which is
+       run. In the CI run it reads 1.826 to 1.835 V at tt, 1.642 to 1.672 V
+       at ss_cold, and 2.012 to 2.016 V at ff_hot (XIG_N drain-source), which is
        the 1.98 V rail and its switching noise, not SW below ground (F10).
    * - F9
      - Rs was mostly contact head.
@@ -371,7 +378,7 @@ Review of the corners work (G1 to G5)
        ON from q_n. MIM area of the logic: about 3,850 um2 (24 flop nodes of
        144 um2, 6 of 49 um2 and 2 latch nodes of 49 um2), half the drawn
        sense core, a figure for the datasheet.
-     - selector_faults in every converter run of CI.
+     - selector_faults in the CI run: 0 in all 49 converter runs, met.
    * - G4
      - The review decks start VE and VPOS at tt levels, so at ss_cold and
        ff_hot their first tens of microseconds are a start transient.

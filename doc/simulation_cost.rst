@@ -395,10 +395,11 @@ Runs and minutes
 ----------------
 
 The table gives the runs of one whole ``signoff run`` and ngspice's own
-analysis time per run, from the CI run of this change on two cores (the
-whole ``.ci/run`` pinned to two cores with taskset, an empty HOME, two runs
-at a time; no step limit, 0.3 pF flop nodes). Block benches take under 2.5
-minutes each.
+analysis time per run, from the CI run of this change (``.ci/run`` in a
+fresh clone, an empty HOME, eight runs at a time on the 8-core machine,
+5 ns step limit). The column "alone" is one run of the same bench with
+the 5 ns limit and at most four other runs on the machine (the step-limit
+pairs above, and single runs of load50 at tt and load5_forced at ff_hot). Block benches take under 2.5 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -406,49 +407,50 @@ minutes each.
    * - Bench
      - Simulated time
      - Runs
-     - Minutes a run (mean, range)
-     - Minutes in all
+     - Minutes a run in CI (mean, range)
+     - Minutes a run alone
+     - Minutes in all (CI)
    * - vpos
      - 30 us
      - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 3.3 (2.3 to 5.3)
-     - 105
+     - 3.7 (3.3 to 4.6)
+     - 2.3
+     - 118
    * - load5
      - 50 us
      - 11 (3 corners, 8 mismatch samples)
-     - 3.2 (2.2 to 3.9)
-     - 35
+     - 2.9 (2.7 to 3.2)
+     - 2.2
+     - 32
    * - load50
      - 20 us
      - 3
-     - 2.7 (2.3 to 3.1)
-     - 8
+     - 3.1 (2.7 to 3.4)
+     - 2.1
+     - 9
    * - load5_forced
      - 30 us
      - 3
-     - 5.3 (4.2 to 6.3)
-     - 16
-   * - quiescent, logic_set and the block benches, the planted fault
+     - 3.6 (3.4 to 4.1)
+     - 2.5
+     - 11
+   * - quiescent, logic_set and the block benches, the planted faults
      - under 56 us, or AC and DC
      - about 45
-     - under 2.5 (logic_set 2.4 in a single run)
-     - about 20
+     - under 2.5
+     -
+     - about 15
 
-The converter runs add to 164 CPU minutes, and the whole ``.ci/run`` used
-184 CPU minutes (user time) and 94 minutes of wall time on two cores, inside
-the 2-core bound of 200 CPU minutes and 120 minutes. That run ended with
-SIGNOFF FAIL for akispwm (the selector faults below), so ``make test`` stopped
-before the isense_core configuration, which the earlier CI runs finished in a
-few minutes. The CI run before this
-change, with the 1 ns step limit, used 318 CPU minutes on 8 cores. A
-converter transient still takes more than the aim of 3 CPU minutes in 29 of
-its 49 runs (load5_forced and vpos at ff_hot are the longest), so the aim
-stays open. Without a step limit, 2 of the 49 runs had selector faults: a
-CKV edge reached after 10 ns steps fell, with the set, the latch and the
-clear, inside one time step of about 4 ns (see the design notes). A 5, 3 and
-2 ns limit each gave no fault in one run of load5 at ff_hot, with 85 800, 97
-100 and 110 900 iterations against about 71 000 without. The review runs at ss_cold and ff_hot (``make review``, not part of
-CI) shared the machine's other six cores during this CI run.
+The converter runs add to 170 CPU minutes, and the whole ``.ci/run`` used
+185 CPU minutes (user time) and 24 minutes of wall time on 8 cores, with
+SIGNOFF OPEN for akispwm and SIGNOFF PASS for isense_core. With eight runs
+at a time each run costs about 1.5 times what it costs alone. On two cores,
+two runs at a time, the same work is about 130 CPU minutes by the alone
+figures, or about 65 to 95 minutes of wall time between the alone and the
+8-core figures, inside the 2-core bound of 200 CPU minutes and 120 minutes.
+That projection has not been run pinned to two cores. A converter transient
+takes 2.1 to 2.5 CPU minutes alone but 2.7 to 4.6 in the 8-core CI run, so
+the aim of 3 CPU minutes a run is met alone and missed in that run.
 
 The review benches (``make review``), the sweep (``make sweep``) and the
 crossings (``make crossings``) are not part of CI.
