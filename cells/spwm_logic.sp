@@ -53,8 +53,9 @@ xlatchq reset q_n VSS VSS VDD VDD q sky130_fd_sc_hd__nor2_1
 xlatchqn set q VSS VSS VDD VDD q_n sky130_fd_sc_hd__nor2_1
 * about 0.1 pF on each latch node
 * The reset that ends a pulse of minimum width lasts only until the comparator
-* falls again, a few ns, and a latch of 0.3 pF came back set after it at ff_hot. With 38 fF the set, the latch and the clear
-* could all pass inside one long time step at a CKV edge.
+* falls again, a few ns, and a latch of 0.3 pF came back set after it at
+* ff_hot. With 38 fF the set, the latch and the clear could all pass inside
+* one long time step at a CKV edge.
 XCLQ q VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCLQN q_n VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * ON from q_n
@@ -94,7 +95,8 @@ xq SB n2 QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand3_1
 xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 * about 0.3 pF on every node (MIM, 12 um by 12 um by default)
 * A change of state then moves about 0.54 pC, so a latch holds while Newton's
-* iterates swing elsewhere in a long time step. Clock to output is 3 to 12 ns.
+* iterates swing elsewhere in a long time step. Clock to output is 3 ns at
+* ff_hot and about 18 ns at ss_cold, where each node edge takes 8 to 10 ns.
 XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
