@@ -95,8 +95,8 @@ xq SB n2 QB VSS VSS VDD VDD Q sky130_fd_sc_hd__nand3_1
 xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 * about 0.3 pF on every node (MIM, 12 um by 12 um by default)
 * A change of state then moves about 0.54 pC, so a latch holds while Newton's
-* iterates swing elsewhere in a long time step. Clock to output is 3 ns at
-* ff_hot and about 18 ns at ss_cold, where each node edge takes 8 to 10 ns.
+* iterates swing elsewhere in a long time step. At ss_cold each node edge
+* takes 8 to 10 ns, so clock to output is about 18 ns there.
 XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
