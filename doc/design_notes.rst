@@ -504,9 +504,24 @@ Two mismatch samples no longer settle
    settled, VPOS rose 2 mV in the first 5 us while VE came down, and the
    loop's slow root carried that through the run. Over the eight samples the
    settled VE moves about 1.4 times the operating point's VC0, with up to
-   10 mV left over, so the VC0-relative start cannot place every sample. Not
-   fixed: a start that measures VE in a short first pass and restarts from
-   it would. The row is listed as open.
+   10 mV left over, so the VC0-relative start cannot place every sample. A
+   first pass was tried: each mismatch sample ran 6 us, added VE's move from
+   the first period to the last 2 us to its start (-9.7 and -10.0 mV for
+   samples 1 and 6) and started again. All eight vpos and all eight load5
+   samples then settled (drift at most 0.32 and 0.45 mV), but the extra
+   source in the start circuit moved the nominal load5 run at tt enough to
+   expose the race of the next entry, so the change was not kept and the
+   row is listed as open.
+
+Selector clear released at a CLK edge
+   In that load5 run at tt, the blanking that holds the selector clear ended
+   within 0.1 ns of a rising CLK edge. The flop on CLK, still recovering from
+   the clear, let that edge pass and took the next one, which is correct
+   behaviour, but selector_faults counts an edge that finds clear_b above
+   VDD/2 and no rise as a fault. It happened once in about 100 converter
+   runs made with the present logic, and not in the CI run. Not fixed: the
+   clear of the flop on CLK would have to end at a time that cannot meet a
+   CLK edge.
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with
