@@ -378,7 +378,10 @@ Review of the corners work (G1 to G5)
        ON from q_n. MIM area of the logic: about 3,850 um2 (24 flop nodes of
        144 um2, 6 of 49 um2 and 2 latch nodes of 49 um2), half the drawn
        sense core, a figure for the datasheet.
-     - selector_faults in the CI run: 0 in all 49 converter runs, met.
+     - selector_faults in the CI run: 0 in all 49 converter runs, met. In
+       about 100 other runs with the present logic one fault was counted,
+       where the selector clear ended within 0.1 ns of a CLK edge (design
+       notes); listed as open.
    * - G4
      - The review decks start VE and VPOS at tt levels, so at ss_cold and
        ff_hot their first tens of microseconds are a start transient.
