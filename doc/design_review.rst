@@ -97,10 +97,12 @@ First review (R1 to R11)
        was moved, every CLK edge gave a pulse at every corner and VPOS rose
        5.17 % above its code at ss_cold and 0.5 mA, because the lower clamp
        held VE 55 mV above VC0 at 20 mV of FB error (see the design notes).
-       With the clamp at 0.92 VC0: 66 of 150 pulses skipped at tt and 0 mA
-       (VPOS within 0.28 %), 72 at ss_cold and 0.5 mA (0.72 %) and 96 at
-       ff_hot and 0.5 mA (0.18 %), met. Not run with the new clamp: tt at
-       0.5 mA, ss_cold and ff_hot at 0 mA.
+       With the clamp at 0.92 VC0, pulses skipped of 150 and the largest
+       VPOS error: 66 (0.28 %) at tt and 0 mA, 87 (0.81 %) at ss_cold and
+       0 mA, 148 (0.07 %) at ff_hot and 0 mA, 72 (0.72 %) at ss_cold and
+       0.5 mA, 96 (0.18 %) at ff_hot and 0.5 mA. At tt and 0.5 mA no pulse
+       is skipped and VPOS stays within 0.19 %. VPOS is held within 3 %
+       everywhere; the one run without a skip stays open.
    * - R7
      - At power-up the latch and flops can come up set and the shifters
        undefined; with EN low the EA winds to a rail.
@@ -123,8 +125,9 @@ First review (R1 to R11)
        the upper clamp's soft knee let VE pass the soft-start level by 86 mV,
        and with a sharpened upper clamp VE reached 0.614 V. The park level at
        release read 0.448 V instead of about 0.39 V, because the clamp level
-       generator had not settled while VDD ramped. review_powerup has not
-       been run with the present cells.
+       generator had not settled while VDD ramped. With the present cells
+       at ff_hot: overshoot 2.54 % with FORCE_PWM low and 3.03 % with it
+       high, peak current 198 and 190 mA. Open.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
@@ -326,11 +329,12 @@ change (the CI run).
      - A DIM_P step from 5 to 2 at 20 mA undershot the new code by 2.35 %.
      - serious
      - F1's faster zero. The lower VE clamp was not moved.
-     - review_dim (5 to 2 and back at 20 mA, make review). At ff_hot:
-       undershoot_down_pct 10.7 and error_down_pct 9.0 after the step down,
-       overshoot_up_pct 1.9 and error_up_pct 0.23 after the step back, not
-       yet analysed. The run at ss_cold was stopped unfinished, and tt has
-       not been run. Open.
+     - review_dim (5 to 2 and back at 20 mA, make review). At ff_hot,
+       before the measurement read the target after its edge:
+       undershoot_down_pct 10.7, which G1 showed to be a misread. At tt with
+       the present circuit and the corrected measurement: undershoot 2.73 %,
+       error before the step back 1.22 %, overshoot 1.53 %, final error
+       0.58 %. ss_cold and ff_hot not run again. Open (G1).
 
 Review of the corners work (G1 to G5)
 -------------------------------------
@@ -355,8 +359,10 @@ Review of the corners work (G1 to G5)
        lower VE clamp now sits at 0.92 VC0 for the skip at no load (R6),
        still about 0.1 V under the level where SPWM switching stops.
      - pytest test_dim_target_read_after_its_edge (targets sampled inside
-       both edges must read 2.2 and 2.5 V): pass. review_dim has not been
-       run again since. Open for the clamp.
+       both edges must read 2.2 and 2.5 V): pass. review_dim at tt with the
+       present circuit: undershoot 2.73 % after the step from 5 to 2, VPOS
+       still 1.22 % off 10 us before the step back, overshoot 1.53 % after
+       it. ss_cold and ff_hot not run. Open for the clamp.
    * - G2
      - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
        about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
