@@ -14,7 +14,8 @@ review at each corner before the 5 ns step limit and the changes to the
 logic, the driver and the EA's lower clamp recorded under F6, G3 and G5
 (the review decks without a step limit, each started from its own typed VE
 and VPOS, which are tt levels), and have not been repeated since, except
-the skip runs under R6. The CI run named below is the whole ``.ci/run`` of
+the skip runs under R6, the power-up runs at ff_hot under R7 and the DIM_P
+run at tt under F11 and G1. The CI run named below is the whole ``.ci/run`` of
 the present circuit in a fresh clone.
 
 First review (R1 to R11)
