@@ -510,18 +510,33 @@ Two mismatch samples no longer settle
    samples 1 and 6) and started again. All eight vpos and all eight load5
    samples then settled (drift at most 0.32 and 0.45 mV), but the extra
    source in the start circuit moved the nominal load5 run at tt enough to
-   expose the race of the next entry, so the change was not kept and the
-   row is listed as open.
+   expose the race of the next entry, so that version was not kept. The
+   first pass now trims a parameter of the VE start expression (ve_trim,
+   zero in a nominal run) and reads the circuit again with it, which keeps
+   the sample's mismatch. Nominal runs make one pass with the same netlist
+   as before, and vpos at tt code 0 reads the same 0.0132 % error. All
+   eight vpos samples at code 0 then settled, with drift from -0.32 to
+   +0.24 mV (signoff sim signoff/akispwm.toml vpos --corner tt --samples 8
+   --at dim=0).
 
 Selector clear released at a CLK edge
    In that load5 run at tt, the blanking that holds the selector clear ended
    within 0.1 ns of a rising CLK edge. The flop on CLK, still recovering from
    the clear, let that edge pass and took the next one, which is correct
-   behaviour, but selector_faults counts an edge that finds clear_b above
+   behaviour, but selector_faults counted an edge that finds clear_b above
    VDD/2 and no rise as a fault. It happened once in about 100 converter
-   runs made with the present logic, and not in the CI run. Not fixed: the
-   clear of the flop on CLK would have to end at a time that cannot meet a
-   CLK edge.
+   runs made with the present logic, and not in the CI run. The clear ends
+   when blanking ends after a set, and when the set came from a CKV edge
+   that time is not tied to CLK, so no circuit can keep the two apart. The
+   flop_recovery bench sweeps a CLK edge across the release of the clear
+   (the clear gate of the logic, loaded by the other three flops): the flop
+   on CLK takes every edge that comes 0.17, 0.32 and 0.66 ns or more after
+   clear_b crosses VDD/2 at ff_hot, tt and ss_cold, and skips every earlier
+   one, with at most 11.9 ns from clock to output and no runt. A skipped
+   edge moves the next set to the following CLK edge. selector_faults now
+   counts a missed edge only when clear_b has been high for 1 ns, and the
+   rows flop_recovery (at most 1 ns) and flop_clock_to_q (at most 20 ns,
+   the measure's window) keep that window true of the circuit.
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with

@@ -135,7 +135,7 @@ def converter_figures(waves, cout):
     return figures
 
 
-def selector_faults(waves, delay=20e-9):
+def selector_faults(waves, delay=20e-9, recovery=1e-9):
     """Selector flop outputs that rise without their clock, fall without a clear,
     or miss a clock edge while armed.
 
@@ -143,7 +143,9 @@ def selector_faults(waves, delay=20e-9):
     clock edge, only while clear_b is high and its output is low, and fall only
     while clear_b is low. The flops take up to 12 ns from clock to output at
     ss_cold, and clock edges are at least 400 ns apart, so 20 ns separates a
-    late edge from one with no clock.
+    late edge from one with no clock. A flop is armed once clear_b has been
+    high for its recovery time, which flop_recovery prints (at most 0.7 ns); an
+    edge that comes sooner after the clear may set the flop or not.
     """
     time = waves["time"]
     half = 0.5 * waves["vdd"]
@@ -163,7 +165,8 @@ def selector_faults(waves, delay=20e-9):
             if not np.any(clear_b[near] < half[near]):
                 faults += 1
         for edge in edges:
-            armed = sample(time, clear_b, edge) > sample(time, half, edge)
+            armed = (sample(time, clear_b, edge) > sample(time, half, edge)
+                     and sample(time, clear_b, edge - recovery) > sample(time, half, edge))
             low = sample(time, output, edge) < sample(time, half, edge)
             answered = np.any((rises - edge > -1e-9) & (rises - edge < delay))
             if armed and low and not answered:

@@ -159,8 +159,12 @@ def test_command_line_prints_figures():
 
 
 # selector flops against their clocks
-def selector_waves(extra_rise=None, unclear_edge=None, missed_edge=None):
-    """Two clocks, each answered by its flop and cleared 20 ns later."""
+def selector_waves(extra_rise=None, unclear_edge=None, missed_edge=None, clear_before=None):
+    """Two clocks, each answered by its flop and cleared 20 ns later.
+
+    clear_before puts a second clear in front of the missed edge, released that
+    long before it.
+    """
     time = np.arange(0.0, 6e-6, 0.1e-9)
     waves = {"time": time, "vdd": np.full_like(time, 1.8), "clear_b": np.full_like(time, 1.8)}
     for clock_name, output_name, period, phase in (("clk", "q_clk", 1e-6, 0.5e-6), ("ckv", "q_vco", 1.3e-6, 0.2e-6)):
@@ -174,6 +178,8 @@ def selector_waves(extra_rise=None, unclear_edge=None, missed_edge=None):
                 waves["clear_b"][(time > edge + 19e-9) & (time < edge + 40e-9)] = 0.0
         waves[clock_name] = clock
         waves[output_name] = output
+    if clear_before is not None:
+        waves["clear_b"][(time > missed_edge - 30e-9) & (time < missed_edge - clear_before)] = 0.0
     if extra_rise is not None:
         waves["q_vco"][(time > extra_rise) & (time < extra_rise + 10e-9)] = 1.8
     return waves
@@ -194,6 +200,17 @@ def test_selector_fall_without_clear():
 
 def test_selector_missed_edge():
     assert converter.selector_faults(selector_waves(missed_edge=2.5e-6)) == 1
+
+
+def test_selector_edge_inside_recovery():
+    # clear released 0.5 ns before the edge, within the flop's recovery time
+    waves = selector_waves(missed_edge=2.5e-6, clear_before=0.5e-9)
+    assert converter.selector_faults(waves) == 0
+
+
+def test_selector_edge_after_recovery():
+    waves = selector_waves(missed_edge=2.5e-6, clear_before=3e-9)
+    assert converter.selector_faults(waves) == 1
 
 
 # stress on the ZCD's 1.8 V devices
