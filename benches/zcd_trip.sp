@@ -16,10 +16,10 @@ IBIAS vdd ib 5u
 VHS hs_src 0 pwl(0 0 20n 0 22n {vdd} 420n {vdd} 422n 0)
 RHS hs_src hs 1k
 
-* logic stand-in: LS follows the end of HS and drops for good once ZC is seen
-BSEEN 0 zc_seen i = (v(zc) > {vdd/2}) ? 1m : 0
-CSEEN zc_seen 0 1p
-BLS ls_src 0 v = (time > 420n && v(zc_seen) < {vdd/2}) ? {vdd} : 0
+* logic stand-in: LS follows the end of HS and drops once the ZC flop has set
+* Dropped at ZC itself, LS ended the ZC pulse before the flop had latched,
+* which the logic never does (its LS waits for q_zc).
+BLS ls_src 0 v = (time > 420n && v(q_zc) < {vdd/2}) ? {vdd} : 0
 RLS ls_src ls 1k
 CLS ls 0 1p
 
@@ -40,7 +40,7 @@ RCORE sw_l lx 590
 RDCR lx vpos 0.2
 RCOUT_ESR vpos cout_int 10m
 COUT cout_int 0 10u
-.ic v(vpos)=2.5 v(cout_int)=2.5 v(lx)=2.5 v(zc_seen)=0
+.ic v(vpos)=2.5 v(cout_int)=2.5 v(lx)=2.5
 
 * drive a second detector from its own SW source
 * SW is held at -1.4 V for 60 ns as in a long dead time, then crosses zero slowly while armed.

@@ -548,3 +548,12 @@ Comparator bench left behind by the new Rs
    The comparator bench injected 0.37 mA/us into Rs, sized for 1.5 kohm, so
    with 1.0 kohm VC never reached VE = 0.65 V and the measure failed. The
    injected ramp is now 0.56 mA/us, still 0.56 V/us at VC.
+
+ZC pulse ended before the ZC flop latched in zcd_trip
+   The bench's logic stand-in dropped LS as soon as ZC rose, so the ZC pulse
+   (3.8 to 11.4 ns) ended before the ZC flop, with 0.3 pF a node, had set,
+   and zc_clocked read 0 at tt and ff_hot. The logic never does this, because
+   its LS waits for q_zc. The stand-in now drops LS once q_zc has set, and
+   zc_clocked reads 1 at ss_cold, tt and ff_hot, with the low side turned off
+   at -4.7, +0.27 and +3.4 mA (signoff sim signoff/akispwm.toml zcd_trip
+   --corner ss_cold,tt,ff_hot).
