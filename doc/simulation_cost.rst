@@ -391,6 +391,48 @@ against 2 faults at 1000 kHz with the 0.5 ns limit. The tighter charge
 tolerance costs as much as the step limit at 20 mA and nearly twice as much
 at 50 mA, because every switching event is then resolved to tens of ps.
 
+Tolerances tried against the rejected steps
+-------------------------------------------
+
+A quarter of the converter's time steps are rejected. The first 8 us of vpos
+at tt, code 0, were rerun from the deck that ``signoff sim`` wrote, each with
+one option added, with about eight other runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option added
+     - Iterations
+     - Time steps (rejected)
+     - CPU seconds
+   * - none (the benches)
+     - 33 609
+     - 6851 (1634)
+     - 49
+   * - itl4 = 40
+     - 33 609
+     - 6851 (1634)
+     - 45
+   * - trtol = 10
+     - 29 754
+     - 5796 (1357)
+     - 46
+   * - chgtol = 1e-13
+     - 27 892
+     - 4802 (1055)
+     - 41
+   * - reltol = 2e-3
+     - 24 782
+     - 4683 (975)
+     - 39
+
+More Newton iterations a step change nothing, so the steps are rejected for
+truncation error, not for convergence. A looser charge or relative
+tolerance saves 17 to 26 % of the iterations, but the flops' node
+capacitors exist so that truncation-error control sees a latch turn (about
+0.5 pC against chgtol = 1e-14), and every setting moves all the converter
+runs. None was taken.
+
 Runs and minutes
 ----------------
 
