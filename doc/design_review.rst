@@ -301,9 +301,11 @@ change (the CI run).
      - Series devices of shorter L in bias and vco; the kit delay gate in
        spwm_logic replaced by buffers.
      - make opcheck (an operating point of every leaf cell at every corner
-       without ng_nomodcheck): no fatal error at any corner. tt is clean;
-       ss_cold and ff_hot give parameter clamp warnings (A2, Eta0, Pdibl) on
-       minimum-length devices, the kit cells included.
+       without ng_nomodcheck), rerun with the two-step driver: no fatal
+       error at any corner. tt is clean; ss_cold and ff_hot give parameter
+       clamp warnings (A2, Eta0, Pdibl) on minimum-length devices, the kit
+       cells included. The driver's operating point at ss_cold is found only
+       by ngspice's transient start, after gmin and source stepping fail.
    * - F8
      - ZCD 1.8 V devices saw 2.66 V with SW below ground.
      - not rated serious
