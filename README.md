@@ -86,9 +86,9 @@ At ff_hot the core rail is 1.98 V (1.8 V plus 10 %), 30 mV above the 1.95 V rang
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, akispwm.sp at the top, spwm_logic.sp above its standard cells |
-| benches/ | ngspice testbenches, one a file; board.inc holds the board and bench sources |
+| benches/ | ngspice testbenches, one a file; board.inc holds the board and bench sources, start.inc the converter's settled start and steady.inc what the steady-state benches write |
 | measure/ | Python measurement of the converter benches; its tests are in tests/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | layout/ | the Magic script of isense_core and the script that draws its picture |
-| scripts/ | opcheck.sh, the operating-point check of the leaf cells, and crossings.sh, the block benches at the crossings |
+| scripts/ | opcheck.sh, the operating-point check of the leaf cells, crossings.sh, the block benches at the crossings, and run_minutes.py, the minutes of each bench's runs in a sign-off folder |
 | doc/ | design review table, design notes, loop compensation, simulation cost, crossings, layout picture |
