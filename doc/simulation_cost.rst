@@ -436,12 +436,14 @@ runs. None was taken.
 Runs and minutes
 ----------------
 
-The table gives the runs of one whole ``signoff run`` and ngspice's own
-analysis time per run, from the CI run of this change (``.ci/run`` in a
-fresh clone, an empty HOME, eight runs at a time on the 8-core machine,
-5 ns step limit). The column "alone" is one run of the same bench with
-the 5 ns limit and at most four other runs on the machine (the step-limit
-pairs above, and single runs of load50 at tt and load5_forced at ff_hot). Block benches take under 2.5 minutes each.
+The table gives the runs of one whole ``signoff run`` and the elapsed time
+of each ngspice run (first passes included, ``python3 scripts/run_minutes.py
+build/signoff/akispwm``), from the CI run of this change: ``.ci/run`` in a
+fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``), so
+that signoff ran two runs at a time. Three review runs shared the machine's
+other six cores throughout. The column "alone" is one run of the same bench
+with the 5 ns limit and at most four other runs on the machine. Block
+benches take under 2.5 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -449,50 +451,49 @@ pairs above, and single runs of load50 at tt and load5_forced at ff_hot). Block 
    * - Bench
      - Simulated time
      - Runs
-     - Minutes a run in CI (mean, range)
+     - Minutes a run, two cores (mean, range)
      - Minutes a run alone
-     - Minutes in all (CI)
+     - Minutes in all
    * - vpos
-     - 30 us
+     - 30 us (36 us with the first pass of a mismatch sample)
      - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 3.7 (3.3 to 4.6)
+     - 3.9 (3.0 to 5.0)
      - 2.3
-     - 118
+     - 123
    * - load5
-     - 50 us
+     - 50 us (56 us with the first pass)
      - 11 (3 corners, 8 mismatch samples)
-     - 2.9 (2.7 to 3.2)
+     - 4.0 (3.3 to 4.5)
      - 2.2
-     - 32
+     - 44
    * - load50
      - 20 us
      - 3
-     - 3.1 (2.7 to 3.4)
+     - 3.6 (3.3 to 3.9)
      - 2.1
-     - 9
+     - 11
    * - load5_forced
      - 30 us
      - 3
-     - 3.6 (3.4 to 4.1)
+     - 4.5 (4.2 to 4.9)
      - 2.5
-     - 11
-   * - quiescent, logic_set and the block benches, the planted faults
+     - 14
+   * - quiescent, logic_set, flop_recovery and the block benches, the planted faults
      - under 56 us, or AC and DC
-     - about 45
+     - about 48
      - under 2.5
      -
-     - about 15
+     - about 40
 
-The converter runs add to 170 CPU minutes, and the whole ``.ci/run`` used
-185 CPU minutes (user time) and 24 minutes of wall time on 8 cores, with
-SIGNOFF OPEN for akispwm and SIGNOFF PASS for isense_core. With eight runs
-at a time each run costs about 1.5 times what it costs alone. On two cores,
-two runs at a time, the same work is about 130 CPU minutes by the alone
-figures, or about 65 to 95 minutes of wall time between the alone and the
-8-core figures, inside the 2-core bound of 200 CPU minutes and 120 minutes.
-That projection has not been run pinned to two cores. A converter transient
-takes 2.1 to 2.5 CPU minutes alone but 2.7 to 4.6 in the 8-core CI run, so
-the aim of 3 CPU minutes a run is met alone and missed in that run.
+The converter runs add to 191 CPU minutes, and the whole ``.ci/run`` used
+233 CPU minutes (user time) and 121.6 minutes of wall time, with SIGNOFF
+OPEN for akispwm and SIGNOFF PASS for isense_core. That misses the 2-core
+bound of 200 CPU minutes and 120 minutes, and every converter run took
+over the aim of 3 CPU minutes. On this machine a run costs 1.5 to 2 times
+its alone figure once several runs share it (the CI run before, eight at a
+time on 8 cores, read 2.7 to 4.6 minutes a run and 185 CPU minutes in
+all), so the bound is not met with margin on any count. The remaining
+levers are in the tolerance table above and in fewer or shorter runs.
 
 The review benches (``make review``), the sweep (``make sweep``) and the
 crossings (``make crossings``) are not part of CI.
