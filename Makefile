@@ -44,16 +44,20 @@ signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # converter-level review benches at one corner (make review CORNER=ss_cold), not part of CI
+# Each bench writes to its own folder under build/review_CORNER, because signoff sim empties
+# its folder first. review_dim is the longest run, so it goes first.
 REVIEW := benches/review.toml
 CORNER ?= tt
-review:
-	$(SIGNOFF) sim $(REVIEW) review_step --corner $(CORNER) --samples 0 --at load_ma=5,20,35
-	$(SIGNOFF) sim $(REVIEW) review_ccm --corner $(CORNER) --samples 0 --at vbat=3.3 --at dim=6,7
-	$(SIGNOFF) sim $(REVIEW) review_skip --corner $(CORNER) --samples 0 --at load_ma=0,0.5
-	$(SIGNOFF) sim $(REVIEW) review_powerup --corner $(CORNER) --samples 0 --at forced=0,1
-	$(SIGNOFF) sim $(REVIEW) review_enable --corner $(CORNER) --samples 0
-	$(SIGNOFF) sim $(REVIEW) review_dim --corner $(CORNER) --samples 0
-	$(SIGNOFF) sim $(REVIEW) review_code0 --corner $(CORNER) --samples 0 --at vbat=4.2
+REVIEW_JOBS ?= 3
+REVIEW_SIM = $(SIGNOFF) sim $(REVIEW) --corner $(CORNER) --samples 0 -j $(REVIEW_JOBS) --out build/review_$(CORNER)
+review: layout
+	$(REVIEW_SIM)/review_dim review_dim
+	$(REVIEW_SIM)/review_step review_step --at load_ma=5,20,35
+	$(REVIEW_SIM)/review_ccm review_ccm --at vbat=3.3 --at dim=6,7
+	$(REVIEW_SIM)/review_skip review_skip --at load_ma=0,0.5
+	$(REVIEW_SIM)/review_powerup review_powerup --at forced=0,1
+	$(REVIEW_SIM)/review_enable review_enable
+	$(REVIEW_SIM)/review_code0 review_code0 --at vbat=4.2
 
 # efficiency over load and every DIM_P code at the typical corner, not part of CI
 sweep:

@@ -2,14 +2,16 @@ akispwm DIM_P step from code 5 to 2 and back at 20 mA
 .param code = 5
 .param iload = 20m
 .param force = 0
-.param en_start = 0
+.param en_start = 1
 .param en_time = 1n
-.param tfirst = 1.7u
 .param tdown = 10u
 .param tup = 230u
 .param tstop = 330u
-* VE at the 20 mA working point of code 5
-.param ve0 = 0.44
+
+* VE 0.5 us before a set at code 5 and 20 mA by corner (ss_cold, ff_hot, tt), from vpos
+.param ve0 = {vdd < 1.7 ? 0.340 : vdd > 1.9 ? 0.5283 : 0.4208}
+.param dvpos = 0
+.param first_pass = 0
 .include benches/board.inc
 
 * override the DIM_P pins through their 1 kohm source resistors: 101 to 010 and back
@@ -20,13 +22,12 @@ idim0 dim0 0 pwl(0 0 {tdown} 0 {tdown + 2n} {vdd * 1m} {tup} {vdd * 1m} {tup + 2
 * target of the code in force, read by the measurement
 vtarget target 0 pwl(0 {2.0 + 0.1 * code} {tdown} {2.0 + 0.1 * code} {tdown + 2n} 2.2 {tup} 2.2 {tup + 2n} {2.0 + 0.1 * code})
 
-.ic v(vpos)={2.0 + 0.1 * code + iload * tfirst / 10u} v(vcap)={2.0 + 0.1 * code + iload * tfirst / 10u} v(xdut.ve)={ve0}
-* Gear and device bypass, steps up to the print step, as in the steady-state benches
-.option method=gear bypass=1
-.tran 10n {tstop}
 .control
-save xdut.on xdut.ve vpos vdd_pin target
-run
+set start_saves = ( xdut.on xdut.ve vpos vdd_pin target )
+.endc
+.include benches/start.inc
+
+.control
 let on = v(xdut.on)
 let ve = v(xdut.ve)
 let vdd = v(vdd_pin)

@@ -5,14 +5,13 @@ akispwm enable after 50 us low at 5 mA
 .param en_start = 0
 .param en_time = 50u
 .param tstop = 90u
-* VE at its park level, which holds it while EN is low
-.param ve0 = 0.29
 .include benches/board.inc
 
-.ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code} v(xdut.ve)={ve0}
-* Gear and device bypass, steps up to the print step, as in the steady-state benches
-.option method=gear bypass=1
-.tran 10n {tstop}
+* Start VPOS at its code and leave VE to the park, which holds it while EN is low
+.ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code}
+* Gear, KLU and device bypass, steps up to 5 ns, as in the steady-state benches
+.option method=gear klu bypass=1 itl1=400
+.tran 10n {tstop} 0 5n
 .control
 save xdut.on xdut.ve vpos vdd_pin en vnom
 run
@@ -23,5 +22,6 @@ let en = v(en)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt on ve vpos vdd en vnom
+rusage all
 .endc
 .end

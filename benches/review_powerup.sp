@@ -72,9 +72,9 @@ spreset vdd_pin xdut.xlogic.q preset_ctl 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .ic v(vpos)={2.0 + 0.1 * code} v(vcap)={2.0 + 0.1 * code}
-* Gear and device bypass, steps up to the print step, as in the steady-state benches
-.option method=gear bypass=1
-.tran 10n {tstop}
+* Gear, KLU and device bypass, steps up to 5 ns, as in the steady-state benches
+.option method=gear klu bypass=1 itl1=400
+.tran 10n {tstop} 0 5n
 
 * il is the inductor's terminal current, core-loss resistor included
 .control
@@ -89,5 +89,6 @@ let il = i(lout) + (v(sw) - v(l_mid)) / 590
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt on q ve bias_ok vpos vdd il vnom
+rusage all
 .endc
 .end

@@ -523,6 +523,41 @@ Selector clear released at a CLK edge
    clear of the flop on CLK would have to end at a time that cannot meet a
    CLK edge.
 
+Review decks started at tt levels
+   The review decks started VE and VPOS from an initial condition typed at
+   tt levels and ran without the 5 ns step limit, so at ss_cold and ff_hot
+   their first tens of microseconds were a start transient. review_step,
+   review_ccm, review_skip, review_dim and review_code0 now include the
+   start file of the steady-state benches. review_powerup and review_enable
+   start from no VDD and with EN low, and take only its integration options
+   and step limit; review_enable leaves VE to the park instead of typing it.
+   For the decks whose load, code or battery had no run of its own, a first
+   pass of 6 us was tried, but it trims only part of a large VE error.
+   review_code0 at ff_hot started 27 mV above its level, the first pass
+   moved it by 10.5 mV, and the run only just settled (drift -0.50 mV).
+   review_ccm at ff_hot started 50 to 60 mV low and did not settle in
+   40 us. The levels were therefore read over runs of each deck at each
+   corner, each started from where the run before was heading, as for
+   load5 and load50, and the review decks make no first pass. The VPOS start
+   must include the 2.5 mV that a 50 mA load takes before the first set at
+   0.5 us: review_ccm at tt and code 7, started at its settled VPOS, dropped
+   2.8 mV in the first period, which kicked VE up by 15 mV. With FORCE_PWM at
+   0.5 mA and VE started at VC0, VE climbed for 200 us at tt and 290 us at
+   ff_hot, with a pulse at every CLK edge and VPOS falling by about 0.02 mV/us,
+   before it reached 37 and 121 mV above VC0 and VPOS turned (review_skip
+   with --at tstop=450e-6).
+
+VPOS low at ss_cold near the upper clamp
+   At ss_cold the operating point of the start file puts VPOS well under its
+   code once VE is held above about 0.39 V: 17 mV low with VE at 0.398 V and
+   44 mV low at 0.427 V (review_code0), and more than the 50 mV limit of the
+   start's secant at 0.427 V and code 7 (review_ccm). The runs settle low as
+   well: review_code0 (code 0, VBAT 4.2 V, 50 mA) @NOTE_CODE0@, review_ccm at
+   VBAT 3.3 V and 50 mA @NOTE_CCM@. The upper VE clamp sits at
+   H = 3.15 VC0 = 0.462 V there, so this looks like the same soft clamp knee
+   drawing from the input mirror that keeps load50 0.9 % low at ss_cold. Not
+   traced and not fixed.
+
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with
    -31 degrees of margin printed 329 degrees and passed. The planted Miller

@@ -6,17 +6,14 @@ Each finding below has its failing case, its severity, the fix taken into the
 design, and the test or run that covers it with its latest result. Results are
 from schematic simulations at the typical corner (tt: 1.8 V, 25 C, VBAT 3.6 V)
 unless a corner is named. The runs named as make targets are recorded here
-from their printed figures. The review runs at tt recorded under R1 to R11
-were made with the earlier circuit and integration settings (Gear, trtol =
-1, 1 ns step limit), before the changes recorded under F1 to F11, and have
-not been repeated. The review runs at ss_cold and ff_hot were made by make
-review at each corner before the 5 ns step limit and the changes to the
-logic, the driver and the EA's lower clamp recorded under F6, G3 and G5
-(the review decks without a step limit, each started from its own typed VE
-and VPOS, which are tt levels), and have not been repeated since, except
-the skip runs under R6, the power-up runs at ff_hot under R7 and the DIM_P
-run at tt under F11 and G1. The CI run named below is the whole ``.ci/run`` of
-the present circuit in a fresh clone.
+from their printed figures. The make review runs under R3, R4, R6, R7, C2,
+F11, G1 and G4 were made with the present circuit at tt, ss_cold and
+ff_hot, with each review deck started as the steady-state benches are (G4).
+Their figures are in the section on the review runs at three corners. The
+other runs at tt recorded under R1 to R11 were made with the earlier circuit
+and integration settings (Gear, trtol = 1, 1 ns step limit), before the
+changes recorded under F1 to F11, and have not been repeated. The CI run
+named below is the whole ``.ci/run`` of the present circuit in a fresh clone.
 
 First review (R1 to R11)
 ------------------------
@@ -52,16 +49,14 @@ First review (R1 to R11)
      - serious
      - Zero at a quarter of the lowest crossover, pole at four times the
        highest, R2 1.5 Mohm and C1 50 pF in the EA network.
-     - make review (review_step at load_ma = 5, 20 and 35).
-       Undershoot 5.3, 4.2 and 2.3 mV. The ring-down ratio (peak-to-peak of
-       the period means in the last third against the first third after the
-       step) is 0.21, 0.73 and 0.22: the 5 and 35 mA steps ring down, and the
-       20 mA step decays only slowly (1.7 to 1.2 mV) in 40 us. At ss_cold:
-       undershoot 0, 5.8 and 0 mV, ring-down ratio 0.57, 1.20 and 0.43, so
-       the 20 mA step does not ring down there. At ff_hot the 5 and 20 mA
-       runs give no figure (no pulse before the step at 10 us, because the
-       deck starts VE at the tt level), and the 35 mA step undershoots by
-       12.3 mV with a ratio of 2.19. Open. The model sweep of the loop margin
+     - make review (review_step at load_ma = 5, 20 and 35) at tt, ss_cold
+       and ff_hot. The ring-down ratio is the peak-to-peak of the period
+       means in the last third against the first third after the step.
+       Every step rings down, with ratios of 0.04 to 0.36, undershoot of at
+       most 4.5 mV and a final error of at most 0.20 %. Met. The earlier
+       misses (a ratio of 1.20 at ss_cold and 20 mA, 2.19 at ff_hot and
+       35 mA, no figure at ff_hot and 5 or 20 mA) came from decks that
+       started VE and VPOS at tt levels. The model sweep of the loop margin
        is not built yet (row loop_pm pending).
    * - R4
      - At codes 6 and 7 from 3.3 V and 50 mA the conduction time passes the
@@ -69,15 +64,15 @@ First review (R1 to R11)
      - serious
      - A set waits for the zero crossing (or two CLK edges), so the converter
        never enters CCM.
-     - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA). Code 6:
-       inductor current at each set 0.01 mA, peak spread 0.5 %, ripple
-       2.0 mV, 1000 kHz. Code 7: 0.76 mA, 0.7 %, 2.7 mV, and the guard lowers
-       the frequency to 971 kHz. At ss_cold (codes 6 and 7): 9.2 and 10.2 mA
-       at each set, peak spread 0.4 and 0.8 %, ripple 3.8 and 6.2 mV, 968 and
-       898 kHz. At ff_hot: 1.4 and 7.5 mA, 1.0 and 1.6 %, ripple 7.7 and
-       9.3 mV, 1000 and 993 kHz. No period doubles, but the current at the
-       set reaches about the ZCD trip at ss_cold, and the ripple passes 5 mV
-       at both corners. The hot low-battery case (ss_hot_3v3) is not run.
+     - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA) at tt,
+       ss_cold and ff_hot. No period doubles, and the ripple is 1.8 to 2.2 mV,
+       inside 5 mV at every corner (the 3.8 to 9.3 mV read before came from
+       runs started at tt levels). At ss_cold and code 7 the inductor still
+       carries 14.2 mA at each set, about the ZCD trip, the guard lowers
+       the frequency to 889 kHz, and VPOS settles 1.92 % under its
+       code, the lowest level of any review run (design notes, VPOS low at
+       ss_cold). Met within 3 %, open for the regulation at ss_cold. The hot
+       low-battery case (ss_hot_3v3) is not run.
    * - R5
      - A ramp sized for a resistive load leaves the plant pole in the right
        half plane with a current-source load at VBAT 3.8 V and code 7.
@@ -94,16 +89,22 @@ First review (R1 to R11)
        VE is below VC0. The lower VE clamp sits at 0.92 VC0 with a sharp
        knee, so a small positive error takes VE below VC0.
      - Row logic_skip (bench logic_set, all corners): 0 pulses, met.
-       make review (review_skip, FORCE_PWM, 150 us). Before the lower clamp
-       was moved, every CLK edge gave a pulse at every corner and VPOS rose
-       5.17 % above its code at ss_cold and 0.5 mA, because the lower clamp
-       held VE 55 mV above VC0 at 20 mV of FB error (see the design notes).
-       With the clamp at 0.92 VC0, pulses skipped of 150 and the largest
-       VPOS error: 66 (0.28 %) at tt and 0 mA, 87 (0.81 %) at ss_cold and
-       0 mA, 148 (0.07 %) at ff_hot and 0 mA, 72 (0.72 %) at ss_cold and
-       0.5 mA, 96 (0.18 %) at ff_hot and 0.5 mA. At tt and 0.5 mA no pulse
-       is skipped and VPOS stays within 0.19 %. VPOS is held within 3 %
-       everywhere; the one run without a skip stays open.
+       make review (review_skip, FORCE_PWM, 150 CLK edges) at tt, ss_cold
+       and ff_hot. Before the lower clamp was moved, every CLK edge gave a
+       pulse at every corner and VPOS rose 5.17 % above its code at ss_cold
+       and 0.5 mA, because the lower clamp held VE 55 mV above VC0 at 20 mV
+       of FB error (see the design notes). With the clamp at 0.92 VC0 and
+       the deck started settled, with no load 146 of the 150
+       CLK edges are skipped at tt and all 150 at ff_hot, with VPOS within
+       0.03 and 0.02 % of its code. At ss_cold the output draws about
+       0.2 mA with no load (VPOS fell by 0.02 mV/us while no pulse issued),
+       so every edge gives a pulse, VE sits 6 to 9 mV above VC0, and VPOS
+       stays within 0.04 %. At 0.5 mA the load needs a
+       pulse at every CLK edge, and VPOS stays within
+       0.04 % at tt and ss_cold and 0.05 % at ff_hot. VPOS is not pumped up at
+       any corner. Met. The skip counts recorded before (66 of 150 at tt and
+       no load, for instance) came from runs that started VE 47 mV above
+       VC0 and so began by charging VPOS.
    * - R7
      - At power-up the latch and flops can come up set and the shifters
        undefined; with EN low the EA winds to a rail.
@@ -112,23 +113,20 @@ First review (R1 to R11)
        and both gates off; VE is parked at the VCO threshold; the shifters
        default to off without VDD.
      - make review (review_powerup with the latch preset, FORCE_PWM 0 and
-       1; review_enable, EN low for 50 us then released at 5 mA). Peak
-       inductor current 147 mA (clamp about 300 mA). VPOS overshoot 2.31 %
-       with FORCE_PWM low and 2.93 % with it high, within 3 % by 0.07 %,
-       because VE runs from the park level to 0.55 V within 1 us of bias_ok.
-       After EN is released the largest VPOS error is 1.1 %. At ss_cold:
-       peak current 108 mA, overshoot 1.42 % and 1.98 %, largest error after
-       EN 1.79 %. At ff_hot: 196 mA, overshoot 2.62 % and 3.03 % with
-       FORCE_PWM high, which misses 3 %, largest error after EN 1.15 %.
-       Open for FORCE_PWM at ff_hot. A soft start that let the upper clamp
+       1; review_enable, EN low for 50 us then released at 5 mA) at tt,
+       ss_cold and ff_hot with the 5 ns step limit. Peak inductor current
+       108 to 198 mA (clamp about 300 mA). VPOS overshoot with FORCE_PWM low
+       and high: 1.97 and 2.46 % at tt, 1.40 and 1.97 % at ss_cold, 2.55 and
+       3.05 % at ff_hot, so FORCE_PWM high at ff_hot misses 3 %. After EN is
+       released the largest VPOS error is 1.07 to 1.10 %, nearly all of it
+       the 25 mV that the load takes while EN is low. Open for FORCE_PWM at
+       ff_hot. A soft start that let the upper clamp
        rise from the park level after PARK fell was tried (not kept): the
        overshoot fell to 2.63 % and the peak current to 144 mA at ff_hot, but
        the upper clamp's soft knee let VE pass the soft-start level by 86 mV,
        and with a sharpened upper clamp VE reached 0.614 V. The park level at
        release read 0.448 V instead of about 0.39 V, because the clamp level
-       generator had not settled while VDD ramped. With the present cells
-       at ff_hot: overshoot 2.54 % with FORCE_PWM low and 3.03 % with it
-       high, peak current 198 and 190 mA. Open.
+       generator had not settled while VDD ramped.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
@@ -193,13 +191,14 @@ Second review (C1 to C3)
      - serious
      - The VCO law is sized so that at tt it passes 1 MHz by VE - VC0
        = 0.26 V; the turn-off delay is part of the run, not of a budget.
-     - make review (review_code0, code 0, VBAT 4.2 V, 50 mA). VE settles at
-       0.483 V (VE - VC0 about 0.28 V) and the converter runs at 1000 kHz,
-       so the case does not occur at tt. At ss_cold and ff_hot the runs
-       switch at 1000 kHz throughout (VE 0.427 and 0.592 V over the last ten
-       periods), but neither settles (VPOS drifts 6.4 and 5.4 mV, because the
-       deck starts VE at 0.47 V at every corner), so they give no settled
-       figure. Open.
+     - make review (review_code0, code 0, VBAT 4.2 V, 50 mA) at tt,
+       ss_cold and ff_hot, started settled. The converter runs at 1000 kHz
+       at every corner, so the case does not occur. tt: VE 0.475 V (VE - VC0
+       about 0.27 V), VPOS 0.02 % off its code, drift 0.08 mV. ff_hot: VE
+       0.568 V, 0.02 %, drift 0.05 mV. ss_cold: VE 0.405 V, drift 0.16 mV, but
+       VPOS settles 1.03 % under its code (design notes, VPOS low at
+       ss_cold near the upper clamp). Met; the low level at ss_cold is open
+       with row load50_regulation_ss_cold.
    * - C3
      - A 60 us run that starts at the target can pass on the precharged
        capacitor while the output collapses, and a slow loop tail can hide a
@@ -330,12 +329,12 @@ change (the CI run).
      - A DIM_P step from 5 to 2 at 20 mA undershot the new code by 2.35 %.
      - serious
      - F1's faster zero. The lower VE clamp was not moved.
-     - review_dim (5 to 2 and back at 20 mA, make review). At ff_hot,
-       before the measurement read the target after its edge:
-       undershoot_down_pct 10.7, which G1 showed to be a misread. At tt with
-       the present circuit and the corrected measurement: undershoot 2.73 %,
-       error before the step back 1.22 %, overshoot 1.53 %, final error
-       0.58 %. ss_cold and ff_hot not run again. Open (G1).
+     - review_dim (5 to 2 and back at 20 mA, make review) at tt, ss_cold
+       and ff_hot, started settled: undershoot 2.72, 2.78 and 2.73 %, error
+       10 us before the step back 1.15, 1.44 and 0.89 %, overshoot after it
+       1.53, 1.17 and 1.80 %, final error 0.58, 1.07 and 0.22 %. Every
+       excursion is within 3 %, but VPOS has not settled 10 us before either
+       step ends. Open (G1).
 
 Review of the corners work (G1 to G5)
 -------------------------------------
@@ -360,10 +359,14 @@ Review of the corners work (G1 to G5)
        lower VE clamp now sits at 0.92 VC0 for the skip at no load (R6),
        still about 0.1 V under the level where SPWM switching stops.
      - pytest test_dim_target_read_after_its_edge (targets sampled inside
-       both edges must read 2.2 and 2.5 V): pass. review_dim at tt with the
-       present circuit: undershoot 2.73 % after the step from 5 to 2, VPOS
-       still 1.22 % off 10 us before the step back, overshoot 1.53 % after
-       it. ss_cold and ff_hot not run. Open for the clamp.
+       both edges must read 2.2 and 2.5 V): pass. review_dim at the three
+       corners (F11): after the step from 5 to 2 VE falls to a mean of 0.159,
+       0.104 and 0.225 V at tt, ss_cold and ff_hot, about 45 mV under VC0,
+       and no pulse issues from 10 us to 184 or 185 us, so VPOS falls at the
+       load's 2 mV/us to 2.7 to 2.8 % under the new code. After the step
+       back VE runs to the upper clamp (0.657, 0.480 and 0.866 V at most),
+       and at ss_cold VPOS is still 1.07 % over its code 100 us later. Open
+       for the clamp.
    * - G2
      - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
        about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
@@ -393,8 +396,19 @@ Review of the corners work (G1 to G5)
      - The review decks start VE and VPOS at tt levels, so at ss_cold and
        ff_hot their first tens of microseconds are a start transient.
      - serious
-     - Not made yet.
-     - None yet. Open.
+     - review_step, review_ccm, review_skip, review_dim and review_code0
+       start as the steady-state benches do, through the same start file
+       and with the 5 ns step limit, from VE and VPOS levels read over runs
+       of each deck at each corner (design notes, review decks started at
+       tt levels). review_powerup and review_enable start from no VDD and
+       with EN low, and take the same integration options and step limit.
+       review_enable leaves VE to the park.
+     - make review at tt, ss_cold and ff_hot (section Review runs at three
+       corners). Every deck that starts from a steady state
+       begins settled: across the last ten periods of review_ccm and
+       review_code0 VPOS moves by at most 0.37 mV, and before the load
+       step or the DIM_P step by at most @PRESTEP@ mV, most of it in the
+       first period. Met.
    * - G5
      - pmos_ron and nmos_ron miss at tt and ff_hot and gate_charge at ff_hot,
        and wider switches trade one miss for the other.
@@ -412,3 +426,120 @@ Review of the corners work (G1 to G5)
        / 0.464 ohm, ron_n 0.315 / 0.279 / 0.334 ohm, qg 0.335 / 0.273 /
        0.481 nJ at tt / ss_cold / ff_hot. nmos_ron and gate_charge met,
        pmos_ron open with its best figure 0.469 ohm.
+
+Review runs at three corners
+----------------------------
+
+Each figure below is printed by one run of ``signoff sim benches/review.toml
+BENCH --corner C --samples 0`` with the parameters given, one of the runs
+that ``make review CORNER=C`` makes. The runs are schematic simulations
+with the extracted sense core (isense_core from its drawn layout, with
+capacitance), as in every converter bench, and the 5 ns step limit. Each
+deck that starts from a steady state starts settled (G4). The bounds are
+those of the rows above: every VPOS excursion and error within 3 % of the
+code, a ring-down ratio under 1, ripple at most 5 mV, and peak inductor
+current under the clamp of about 300 mA. CPU minutes are ngspice's analysis
+time for the run, one thread each, with free cores on the machine.
+
+Load steps (R3), review_step at code 5, a step of 1, 2 or 5 mA over 1 us at
+10 us, 51 us in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load before the step
+     - Corner
+     - Undershoot
+     - Ring-down ratio
+     - Final error
+     - Frequency after
+     - CPU minutes
+@STEP_ROWS@
+
+Codes 6 and 7 at VBAT 3.3 V and 50 mA (R4), review_ccm, last ten periods of
+40 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Corner
+     - Inductor current at each set
+     - Peak spread
+     - Ripple
+     - Frequency
+     - VPOS error
+     - CPU minutes
+@CCM_ROWS@
+
+FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Corner
+     - Pulses
+     - Largest VPOS error
+     - CPU minutes
+@SKIP_ROWS@
+
+Power-up with the latch preset (R7), review_powerup at code 5 and 5 mA, VDD
+ramped from zero in 10 us, 80 us in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - FORCE_PWM
+     - Corner
+     - Peak inductor current
+     - VPOS overshoot
+     - First conducting pulse
+     - CPU minutes
+@POWERUP_ROWS@
+
+Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VE at release
+     - VPOS at release
+     - Largest VPOS error after release
+     - First pulse after release
+     - CPU minutes
+@ENABLE_ROWS@
+
+DIM_P step from 5 to 2 at 10 us and back at 230 us (F11, G1), review_dim at
+20 mA, 330 us in all. Errors are over the last 10 us before each step ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Undershoot after 5 to 2
+     - Error before the step back
+     - Overshoot after 2 to 5
+     - Final error
+     - CPU minutes
+@DIM_ROWS@
+
+Code 0 at VBAT 4.2 V and 50 mA (C2), review_code0, last ten periods of 30 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VE
+     - Frequency
+     - VPOS error
+     - Drift
+     - Efficiency
+     - Selector faults
+     - CPU minutes
+@CODE0_ROWS@
+
+One whole set of these runs takes @CPU_TT@, @CPU_SS@ and @CPU_FF@ CPU minutes at tt,
+ss_cold and ff_hot. review_dim and the 0.5 mA skip runs are the longest, at
+about 20 to 24 minutes each.

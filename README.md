@@ -77,7 +77,7 @@ make test       # measurement tests, then signoff run on every configuration in 
 
 The sense core (isense_core) is drawn by `layout/isense_core.tcl` from the kit's device generators. `make layout` writes build/layout/isense_core.gds, which every converter bench simulates through its extracted netlist (capacitance only), and `make picture` redraws doc/layout.png from it with KLayout's Python module (`$PYTHON_EXE`). signoff/isense_core.toml signs the core off on its own, with DRC, LVS, the comparator delay on the extracted netlist and a planted layout fault.
 
-Other targets run benches that the sign-off does not: `make review CORNER=tt` runs the converter-level review benches (load steps, codes 6 and 7 at 3.3 V, FORCE_PWM at no load, power-up, enable, a DIM_P step and code 0 at 4.2 V) at one corner, `make sweep` runs the efficiency sweep over load and DIM_P codes, `make opcheck` runs an operating point of every leaf cell at every corner with the model checks that the benches switch off, and `make crossings` runs the shortest bench of every leaf block at five corners that pull process, passives, supply, battery and temperature apart (benches/crossings.toml; results in the crossings document).
+Other targets run benches that the sign-off does not: `make review CORNER=tt` runs the converter-level review benches (load steps, codes 6 and 7 at 3.3 V, FORCE_PWM at no load, power-up, enable, a DIM_P step and code 0 at 4.2 V) at one corner, three runs at a time, each bench into its own folder under build/review_CORNER, `make sweep` runs the efficiency sweep over load and DIM_P codes, `make opcheck` runs an operating point of every leaf cell at every corner with the model checks that the benches switch off, and `make crossings` runs the shortest bench of every leaf block at five corners that pull process, passives, supply, battery and temperature apart (benches/crossings.toml; results in the crossings document).
 
 At ff_hot the core rail is 1.98 V (1.8 V plus 10 %), 30 mV above the 1.95 V range of the 1.8 V devices. The corner is part of the specification, so the devices are simulated there as they are.
 
