@@ -8,8 +8,8 @@ akispwm at 50 mA, code 0, for the lowest VE at heavy load
 
 * VE 0.5 us before a set, and VPOS above the EA's balance, by corner (ss_cold, ff_hot, tt)
 * Read over the runs signoff sim benches/review.toml review_code0 --corner C --at vbat=4.2,
-* as the levels the run was heading for. At ss_cold VPOS settles about 0.5 % low, where
-* the upper VE clamp's soft knee draws from the EA's input mirror.
+* as the levels the run was heading for. At ss_cold VPOS settles about 1 % under its code
+* (design notes, VPOS low at ss_cold near the upper clamp).
 .param ve0 = {vdd < 1.7 ? 0.406 : vdd > 1.9 ? 0.5647 : 0.4739}
 .param dvpos = {vdd < 1.7 ? 4.7e-3 : vdd > 1.9 ? 2.6e-3 : 1.2e-3}
 .include benches/board.inc

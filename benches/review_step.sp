@@ -10,8 +10,9 @@ akispwm load steps of 5 to 6, 20 to 22 and 35 to 40 mA
 
 * VE 0.5 us before a set, and VPOS above the EA's balance, by corner (ss_cold, ff_hot, tt)
 * 5 mA takes the levels of load5 and 20 mA those of vpos at code 5. The 35 mA levels were
-* read over the runs signoff sim benches/review.toml review_step --corner C --at load_ma=35
-* --at tstep=1 --at tstop=40e-6, which have no step, as the levels the run was heading for.
+* read over runs of this deck at each corner, the first without its step (signoff sim
+* benches/review.toml review_step --corner C --at load_ma=35 --at tstep=1 --at tstop=40e-6),
+* as the levels the run was heading for.
 .param ve_5 = {vdd < 1.7 ? 0.2929 : vdd > 1.9 ? 0.4815 : 0.3752}
 .param ve_20 = {vdd < 1.7 ? 0.340 : vdd > 1.9 ? 0.5283 : 0.4208}
 .param ve_35 = {vdd < 1.7 ? 0.3615 : vdd > 1.9 ? 0.552 : 0.4445}

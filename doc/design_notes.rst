@@ -535,28 +535,31 @@ Review decks started at tt levels
    pass of 6 us was tried, but it trims only part of a large VE error.
    review_code0 at ff_hot started 27 mV above its level, the first pass
    moved it by 10.5 mV, and the run only just settled (drift -0.50 mV).
-   review_ccm at ff_hot started 50 to 60 mV low and did not settle in
+   review_ccm at ff_hot started 40 to 60 mV low and did not settle in
    40 us. The levels were therefore read over runs of each deck at each
    corner, each started from where the run before was heading, as for
    load5 and load50, and the review decks make no first pass. The VPOS start
    must include the 2.5 mV that a 50 mA load takes before the first set at
    0.5 us: review_ccm at tt and code 7, started at its settled VPOS, dropped
    2.8 mV in the first period, which kicked VE up by 15 mV. With FORCE_PWM at
-   0.5 mA and VE started at VC0, VE climbed for 200 us at tt and 290 us at
-   ff_hot, with a pulse at every CLK edge and VPOS falling by about 0.02 mV/us,
-   before it reached 37 and 121 mV above VC0 and VPOS turned (review_skip
+   0.5 mA and VE started at VC0, VPOS fell by about 0.02 mV/us for 200 us at
+   tt and 290 us at ff_hot, with a pulse at every CLK edge (at ff_hot from
+   55 us on), until VE had climbed to 37 and 121 mV above VC0 (review_skip
    with --at tstop=450e-6).
 
 VPOS low at ss_cold near the upper clamp
    At ss_cold the operating point of the start file puts VPOS well under its
-   code once VE is held above about 0.39 V: 17 mV low with VE at 0.398 V and
-   44 mV low at 0.427 V (review_code0), and more than the 50 mV limit of the
-   start's secant at 0.427 V and code 7 (review_ccm). The runs settle low as
-   well: review_code0 (code 0, VBAT 4.2 V, 50 mA) @NOTE_CODE0@, review_ccm at
-   VBAT 3.3 V and 50 mA @NOTE_CCM@. The upper VE clamp sits at
-   H = 3.15 VC0 = 0.462 V there, so this looks like the same soft clamp knee
-   drawing from the input mirror that keeps load50 0.9 % low at ss_cold. Not
-   traced and not fixed.
+   code when VE is held near 0.4 V: 16 mV low at 0.396 V (review_ccm, code
+   6), 17 mV low at 0.398 V and 44 mV low at 0.427 V (review_code0), and
+   about 56 mV low at 0.427 V and code 7 (review_ccm), past the 50 mV limit
+   of the start's secant. The runs settle low as well. review_code0 (code 0,
+   VBAT 4.2 V, 50 mA) settles 1.03 % under its code with VE at 0.405 V, and
+   review_ccm at VBAT 3.3 V and 50 mA settles 0.74 % under code 6 and 1.92 %
+   under code 7, with VE at 0.401 and 0.426 V and the frequency of code 7
+   lowered to 889 kHz by the guard. The upper VE clamp sits at H = 3.15 VC0
+   = 0.462 V there, so this looks like the same soft clamp knee drawing from
+   the input mirror that keeps load50 0.9 % low at ss_cold. Not traced and
+   not fixed.
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with

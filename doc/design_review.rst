@@ -65,14 +65,15 @@ First review (R1 to R11)
      - A set waits for the zero crossing (or two CLK edges), so the converter
        never enters CCM.
      - make review (review_ccm, codes 6 and 7, VBAT 3.3 V, 50 mA) at tt,
-       ss_cold and ff_hot. No period doubles, and the ripple is 1.8 to 2.2 mV,
-       inside 5 mV at every corner (the 3.8 to 9.3 mV read before came from
-       runs started at tt levels). At ss_cold and code 7 the inductor still
-       carries 14.2 mA at each set, about the ZCD trip, the guard lowers
-       the frequency to 889 kHz, and VPOS settles 1.92 % under its
-       code, the lowest level of any review run (design notes, VPOS low at
-       ss_cold). Met within 3 %, open for the regulation at ss_cold. The hot
-       low-battery case (ss_hot_3v3) is not run.
+       ss_cold and ff_hot. No period doubles, and the ripple is 1.8 to
+       2.2 mV, inside 5 mV at every corner (the 3.8 to 9.3 mV read before
+       came from runs started at tt levels). At ss_cold and code 7 the
+       inductor still carries 14.2 mA at each set, about the ZCD trip, the
+       guard lowers the frequency to 889 kHz, and VPOS settles 1.92 % under
+       its code, the lowest level of any review run (design notes, VPOS low
+       at ss_cold near the upper clamp). Met within 3 %, open for the
+       regulation at ss_cold. The hot low-battery case (ss_hot_3v3) is not
+       run.
    * - R5
      - A ramp sized for a resistive load leaves the plant pole in the right
        half plane with a current-source load at VBAT 3.8 V and code 7.
@@ -94,17 +95,17 @@ First review (R1 to R11)
        pulse at every corner and VPOS rose 5.17 % above its code at ss_cold
        and 0.5 mA, because the lower clamp held VE 55 mV above VC0 at 20 mV
        of FB error (see the design notes). With the clamp at 0.92 VC0 and
-       the deck started settled, with no load 146 of the 150
-       CLK edges are skipped at tt and all 150 at ff_hot, with VPOS within
-       0.03 and 0.02 % of its code. At ss_cold the output draws about
-       0.2 mA with no load (VPOS fell by 0.02 mV/us while no pulse issued),
-       so every edge gives a pulse, VE sits 6 to 9 mV above VC0, and VPOS
-       stays within 0.04 %. At 0.5 mA the load needs a
-       pulse at every CLK edge, and VPOS stays within
-       0.04 % at tt and ss_cold and 0.05 % at ff_hot. VPOS is not pumped up at
-       any corner. Met. The skip counts recorded before (66 of 150 at tt and
-       no load, for instance) came from runs that started VE 47 mV above
-       VC0 and so began by charging VPOS.
+       the deck started settled, 146 of the 150 CLK edges are skipped with
+       no load at tt and all 150 at ff_hot, with VPOS within 0.03 and
+       0.02 % of its code. At ss_cold the output draws about 0.2 mA with no
+       load (VPOS fell by 0.02 mV/us while no pulse issued, in a run started
+       with VE at VC0), so every edge gives a pulse, VE sits 6 to 9 mV above
+       VC0 and VPOS stays within 0.04 %. At 0.5 mA the load needs a pulse at
+       every CLK edge, and VPOS stays within 0.04 % at tt and ss_cold and
+       0.05 % at ff_hot. VPOS is not pumped up at any corner. Met. The skip
+       counts recorded before (66 of 150 at tt and no load, for instance)
+       came from runs that started VE 47 mV above VC0 and so began by
+       charging VPOS.
    * - R7
      - At power-up the latch and flops can come up set and the shifters
        undefined; with EN low the EA winds to a rail.
@@ -362,8 +363,8 @@ Review of the corners work (G1 to G5)
        both edges must read 2.2 and 2.5 V): pass. review_dim at the three
        corners (F11): after the step from 5 to 2 VE falls to a mean of 0.159,
        0.104 and 0.225 V at tt, ss_cold and ff_hot, about 45 mV under VC0,
-       and no pulse issues from 10 us to 184 or 185 us, so VPOS falls at the
-       load's 2 mV/us to 2.7 to 2.8 % under the new code. After the step
+       and no pulse issues from just after the step until 184 to 185 us, so
+       VPOS falls at the load's 2 mV/us to 2.7 to 2.8 % under the new code. After the step
        back VE runs to the upper clamp (0.657, 0.480 and 0.866 V at most),
        and at ss_cold VPOS is still 1.07 % over its code 100 us later. Open
        for the clamp.
@@ -391,7 +392,10 @@ Review of the corners work (G1 to G5)
      - selector_faults in the CI run: 0 in all 49 converter runs, met. In
        about 100 other runs with the present logic one fault was counted,
        where the selector clear ended within 0.1 ns of a CLK edge (design
-       notes); listed as open.
+       notes); listed as open. review_code0 at ss_cold, in a run with an
+       earlier start than the one recorded under C2, counted 4: the flop on
+       CKV rose 20.2 and 20.8 ns after its edge, each rise counted twice,
+       where the clear had ended 6.6 and 5.9 ns before the edge.
    * - G4
      - The review decks start VE and VPOS at tt levels, so at ss_cold and
        ff_hot their first tens of microseconds are a start transient.
@@ -404,11 +408,11 @@ Review of the corners work (G1 to G5)
        with EN low, and take the same integration options and step limit.
        review_enable leaves VE to the park.
      - make review at tt, ss_cold and ff_hot (section Review runs at three
-       corners). Every deck that starts from a steady state
-       begins settled: across the last ten periods of review_ccm and
-       review_code0 VPOS moves by at most 0.37 mV, and before the load
-       step or the DIM_P step by at most @PRESTEP@ mV, most of it in the
-       first period. Met.
+       corners). Every deck that starts from a steady state begins
+       settled. Across the last ten periods of review_ccm and review_code0
+       VPOS moves by at most 0.37 mV, and in the periods before the load
+       step or the DIM_P step by at most 0.7 mV, or 1.0 mV for the 35 mA
+       steps at ss_cold and ff_hot. Met.
    * - G5
      - pmos_ron and nmos_ron miss at tt and ff_hot and gate_charge at ff_hot,
        and wider switches trade one miss for the other.
@@ -432,14 +436,15 @@ Review runs at three corners
 
 Each figure below is printed by one run of ``signoff sim benches/review.toml
 BENCH --corner C --samples 0`` with the parameters given, one of the runs
-that ``make review CORNER=C`` makes. The runs are schematic simulations
-with the extracted sense core (isense_core from its drawn layout, with
-capacitance), as in every converter bench, and the 5 ns step limit. Each
-deck that starts from a steady state starts settled (G4). The bounds are
-those of the rows above: every VPOS excursion and error within 3 % of the
-code, a ring-down ratio under 1, ripple at most 5 mV, and peak inductor
-current under the clamp of about 300 mA. CPU minutes are ngspice's analysis
-time for the run, one thread each, with free cores on the machine.
+that ``make review CORNER=C`` makes. The runs are schematic simulations,
+except that the sense core (isense_core) and the standard cells of the
+logic are extracted from their layouts with capacitance, as in every
+converter bench, and they take the 5 ns step limit. Each deck that starts
+from a steady state starts settled (G4). The bounds are those of the rows
+above: every VPOS excursion and error within 3 % of the code, a ring-down
+ratio under 1, ripple at most 5 mV, and peak inductor current under the
+clamp of about 300 mA. CPU minutes are ngspice's analysis time for the run,
+one thread each, with free cores on the machine.
 
 Load steps (R3), review_step at code 5, a step of 1, 2 or 5 mA over 1 us at
 10 us, 51 us in all:
@@ -454,7 +459,69 @@ Load steps (R3), review_step at code 5, a step of 1, 2 or 5 mA over 1 us at
      - Final error
      - Frequency after
      - CPU minutes
-@STEP_ROWS@
+   * - 5 mA
+     - tt
+     - 1.26 mV
+     - 0.04
+     - 0.08 %
+     - 306 kHz
+     - 2.8
+   * - 5 mA
+     - ss_cold
+     - 0.91 mV
+     - 0.06
+     - 0.07 %
+     - 320 kHz
+     - 2.8
+   * - 5 mA
+     - ff_hot
+     - 0.58 mV
+     - 0.10
+     - 0.01 %
+     - 268 kHz
+     - 2.5
+   * - 20 mA
+     - tt
+     - 1.58 mV
+     - 0.36
+     - 0.08 %
+     - 738 kHz
+     - 5.2
+   * - 20 mA
+     - ss_cold
+     - 1.42 mV
+     - 0.14
+     - 0.06 %
+     - 722 kHz
+     - 5.0
+   * - 20 mA
+     - ff_hot
+     - 1.72 mV
+     - 0.29
+     - 0.03 %
+     - 674 kHz
+     - 5.0
+   * - 35 mA
+     - tt
+     - 4.47 mV
+     - 0.25
+     - 0.20 %
+     - 1000 kHz
+     - 7.6
+   * - 35 mA
+     - ss_cold
+     - 3.04 mV
+     - 0.12
+     - 0.15 %
+     - 1000 kHz
+     - 8.3
+   * - 35 mA
+     - ff_hot
+     - 2.51 mV
+     - 0.29
+     - 0.07 %
+     - 1000 kHz
+     - 8.1
 
 Codes 6 and 7 at VBAT 3.3 V and 50 mA (R4), review_ccm, last ten periods of
 40 us:
@@ -470,7 +537,54 @@ Codes 6 and 7 at VBAT 3.3 V and 50 mA (R4), review_ccm, last ten periods of
      - Frequency
      - VPOS error
      - CPU minutes
-@CCM_ROWS@
+   * - 6
+     - tt
+     - 0.02 mA
+     - 0.16 %
+     - 1.84 mV
+     - 1000 kHz
+     - 0.14 %
+     - 7.9
+   * - 6
+     - ss_cold
+     - 0.43 mA
+     - 0.19 %
+     - 2.06 mV
+     - 1000 kHz
+     - 0.74 %
+     - 6.6
+   * - 6
+     - ff_hot
+     - 0.02 mA
+     - 0.28 %
+     - 1.85 mV
+     - 1000 kHz
+     - 0.15 %
+     - 9.5
+   * - 7
+     - tt
+     - 0.80 mA
+     - 0.99 %
+     - 1.79 mV
+     - 974 kHz
+     - 0.13 %
+     - 9.3
+   * - 7
+     - ss_cold
+     - 14.16 mA
+     - 0.44 %
+     - 2.22 mV
+     - 889 kHz
+     - 1.92 %
+     - 8.3
+   * - 7
+     - ff_hot
+     - 1.93 mA
+     - 0.38 %
+     - 1.86 mV
+     - 1000 kHz
+     - 0.12 %
+     - 8.3
 
 FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
 
@@ -482,7 +596,36 @@ FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
      - Pulses
      - Largest VPOS error
      - CPU minutes
-@SKIP_ROWS@
+   * - 0 mA
+     - tt
+     - 4
+     - 0.030 %
+     - 3.7
+   * - 0 mA
+     - ss_cold
+     - 150
+     - 0.036 %
+     - 23.8
+   * - 0 mA
+     - ff_hot
+     - 0
+     - 0.015 %
+     - 5.7
+   * - 0.5 mA
+     - tt
+     - 150
+     - 0.042 %
+     - 23.5
+   * - 0.5 mA
+     - ss_cold
+     - 150
+     - 0.035 %
+     - 24.4
+   * - 0.5 mA
+     - ff_hot
+     - 150
+     - 0.050 %
+     - 20.4
 
 Power-up with the latch preset (R7), review_powerup at code 5 and 5 mA, VDD
 ramped from zero in 10 us, 80 us in all:
@@ -496,7 +639,42 @@ ramped from zero in 10 us, 80 us in all:
      - VPOS overshoot
      - First conducting pulse
      - CPU minutes
-@POWERUP_ROWS@
+   * - low
+     - tt
+     - 146 mA
+     - 1.97 %
+     - 13.1 us
+     - 4.6
+   * - low
+     - ss_cold
+     - 108 mA
+     - 1.40 %
+     - 17.5 us
+     - 4.7
+   * - low
+     - ff_hot
+     - 198 mA
+     - 2.55 %
+     - 9.8 us
+     - 4.0
+   * - high
+     - tt
+     - 143 mA
+     - 2.46 %
+     - 12.5 us
+     - 7.7
+   * - high
+     - ss_cold
+     - 108 mA
+     - 1.97 %
+     - 16.5 us
+     - 9.7
+   * - high
+     - ff_hot
+     - 190 mA
+     - 3.05 %
+     - 9.5 us
+     - 5.7
 
 Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us:
 
@@ -509,10 +687,28 @@ Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us:
      - Largest VPOS error after release
      - First pulse after release
      - CPU minutes
-@ENABLE_ROWS@
+   * - tt
+     - 0.293 V
+     - 2.475 V
+     - 1.08 %
+     - 3.4 us
+     - 3.6
+   * - ss_cold
+     - 0.211 V
+     - 2.475 V
+     - 1.10 %
+     - 3.7 us
+     - 3.1
+   * - ff_hot
+     - 0.390 V
+     - 2.475 V
+     - 1.07 %
+     - 3.4 us
+     - 4.5
 
 DIM_P step from 5 to 2 at 10 us and back at 230 us (F11, G1), review_dim at
-20 mA, 330 us in all. Errors are over the last 10 us before each step ends:
+20 mA, 330 us in all. Each error is the mean over the last 10 us before the
+step back or before the end of the run:
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +719,24 @@ DIM_P step from 5 to 2 at 10 us and back at 230 us (F11, G1), review_dim at
      - Overshoot after 2 to 5
      - Final error
      - CPU minutes
-@DIM_ROWS@
+   * - tt
+     - 2.72 %
+     - 1.15 %
+     - 1.53 %
+     - 0.58 %
+     - 20.8
+   * - ss_cold
+     - 2.78 %
+     - 1.44 %
+     - 1.17 %
+     - 1.07 %
+     - 19.6
+   * - ff_hot
+     - 2.73 %
+     - 0.89 %
+     - 1.80 %
+     - 0.22 %
+     - 20.0
 
 Code 0 at VBAT 4.2 V and 50 mA (C2), review_code0, last ten periods of 30 us:
 
@@ -538,8 +751,31 @@ Code 0 at VBAT 4.2 V and 50 mA (C2), review_code0, last ten periods of 30 us:
      - Efficiency
      - Selector faults
      - CPU minutes
-@CODE0_ROWS@
+   * - tt
+     - 0.475 V
+     - 1000 kHz
+     - 0.02 %
+     - 0.08 mV
+     - 91.0 %
+     - 0
+     - 5.3
+   * - ss_cold
+     - 0.405 V
+     - 1000 kHz
+     - 1.03 %
+     - 0.16 mV
+     - 91.4 %
+     - 0
+     - 5.8
+   * - ff_hot
+     - 0.568 V
+     - 1000 kHz
+     - 0.02 %
+     - 0.05 mV
+     - 90.4 %
+     - 0
+     - 5.1
 
-One whole set of these runs takes @CPU_TT@, @CPU_SS@ and @CPU_FF@ CPU minutes at tt,
-ss_cold and ff_hot. review_dim and the 0.5 mA skip runs are the longest, at
-about 20 to 24 minutes each.
+One whole set of these runs takes 102, 122 and 99 CPU minutes at tt,
+ss_cold and ff_hot. review_dim and the skip runs that give a pulse at every
+CLK edge are the longest, at 20 to 24 minutes each.

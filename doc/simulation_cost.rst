@@ -454,3 +454,51 @@ the aim of 3 CPU minutes a run is met alone and missed in that run.
 
 The review benches (``make review``), the sweep (``make sweep``) and the
 crossings (``make crossings``) are not part of CI.
+
+Review benches
+--------------
+
+The review benches take the converter start and the 5 ns step limit of the
+steady-state benches. The table gives ngspice's analysis time of the runs
+recorded in the design review (section Review runs at three corners), one
+thread each, with free cores on the machine. One corner of ``make review``
+costs 102 CPU minutes at tt, 122 at ss_cold and 99 at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - Runs at each corner
+     - Minutes a run (range over the corners)
+   * - review_step
+     - 51 us
+     - 3
+     - 2.5 to 8.3
+   * - review_ccm
+     - 40 us
+     - 2
+     - 6.6 to 9.5
+   * - review_skip
+     - 150 us
+     - 2
+     - 3.7 to 24.4
+   * - review_powerup
+     - 80 us
+     - 2
+     - 4.0 to 9.7
+   * - review_enable
+     - 90 us
+     - 1
+     - 3.1 to 4.5
+   * - review_dim
+     - 330 us
+     - 1
+     - 19.6 to 20.8
+   * - review_code0
+     - 30 us
+     - 1
+     - 5.1 to 5.8
+
+A skip run costs 4 to 6 minutes when VE stays under VC0 and few pulses
+issue, and 20 to 24 minutes when every CLK edge gives a pulse.
