@@ -40,8 +40,18 @@ XRZ nz VE VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 * Type-II network
 * R2 1.5 Mohm with C1 25 pF puts the zero at 4.2 kHz, C2 0.5 pF the pole at 210 kHz.
 XR2 VE nr VSS sky130_fd_pr__res_high_po w=0.35 l=1540
-XC1 nr FB sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+XC1 nr cf sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 XC2 VE FB sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+
+* Precharge C1 while parked
+* At release C1 must already hold P - VREF, the charge it has in regulation, or
+* the current that charges it through R2 pulls VPOS about 3 % high for tens of
+* microseconds. So while PARK is high its left plate follows VE and its right
+* plate moves from FB to VREF, which keeps FB free of VE's moves during a VDD
+* ramp. Each switch is a few kohm, so C1 settles in well under 1 us.
+XMPZ VE PARK nr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPF cf PARK FB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPR cf parkb VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Clamp and park levels
 * filter VC0 against its switching steps, 1 us

@@ -51,6 +51,20 @@ Slow loop tail kept runs from settling
    25 pF (zero at 4.2 kHz, R2 C1 = 38 us), and each converter deck starts VE
    and VPOS near its working point (see the entries on the start of a run).
 
+Power-up overshoot from C1's old charge
+   With VPOS already at its code and VDD ramped from zero, VPOS overshot by
+   up to 3.05 % (ff_hot, FORCE_PWM high) in review_powerup. C1 came out of
+   the park with the charge it had taken while VDD ramped, not the P - VREF
+   it holds in regulation, and the current that recharged it through R2
+   (38 us) held VE near 0.6 V for about 25 us. A switch across R2 alone
+   brought the overshoot down only to 2.12 %, because C1 then dragged FB
+   (250 kohm from the ladder) along with VE's moves during the ramp, and FB
+   stood 0.26 V low at the release. While PARK is high, C1's left plate now
+   follows VE and its right plate is moved from FB to VREF, so FB stays at
+   its ladder level and C1 holds P - VREF when the loop takes over. The
+   overshoot is now at most 0.05 % at tt, ss_cold and ff_hot, and the
+   ea_loop figures moved by under 0.1 degree.
+
 Lower clamp held VE above the skip level
    With FORCE_PWM at 0.5 mA every CLK edge of review_skip gave a pulse for the
    whole 150 us, and VPOS rose 1.79 % above its code at tt and 5.17 % at

@@ -115,19 +115,15 @@ First review (R1 to R11)
        default to off without VDD.
      - make review (review_powerup with the latch preset, FORCE_PWM 0 and
        1; review_enable, EN low for 50 us then released at 5 mA) at tt,
-       ss_cold and ff_hot with the 5 ns step limit. Peak inductor current
-       108 to 198 mA (clamp about 300 mA). VPOS overshoot with FORCE_PWM low
-       and high: 1.97 and 2.46 % at tt, 1.40 and 1.97 % at ss_cold, 2.55 and
-       3.05 % at ff_hot, so FORCE_PWM high at ff_hot misses 3 %. After EN is
-       released the largest VPOS error is 1.07 to 1.10 %, nearly all of it
-       the 25 mV that the load takes while EN is low. Open for FORCE_PWM at
-       ff_hot. A soft start that let the upper clamp
-       rise from the park level after PARK fell was tried (not kept): the
-       overshoot fell to 2.63 % and the peak current to 144 mA at ff_hot, but
-       the upper clamp's soft knee let VE pass the soft-start level by 86 mV,
-       and with a sharpened upper clamp VE reached 0.614 V. The park level at
-       release read 0.448 V instead of about 0.39 V, because the clamp level
-       generator had not settled while VDD ramped.
+       ss_cold and ff_hot with the 5 ns step limit, after the EA's C1 was
+       precharged while parked (design notes). VPOS overshoot with FORCE_PWM
+       low and high: 0 and 0.05 % at tt, 0 and 0.01 % at ss_cold, 0 and
+       0.02 % at ff_hot; the largest error is a sag of 0.80 to 0.84 % before
+       the first pulse with FORCE_PWM low, peak inductor current 44 to 107
+       mA. After EN is released the largest VPOS error is 1.08 to 1.11 %,
+       nearly all of it the 25 mV that the load takes while EN is low. Met.
+       Before the precharge the overshoot was 1.40 to 3.05 %, with 3.05 % at
+       ff_hot and FORCE_PWM high.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
@@ -637,7 +633,10 @@ FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
      - 20.4
 
 Power-up with the latch preset (R7), review_powerup at code 5 and 5 mA, VDD
-ramped from zero in 10 us, 80 us in all:
+ramped from zero in 10 us, 80 us in all, with C1 precharged while parked
+(``make review CORNER=C``, the review_powerup line). The largest error is
+the sag before the first pulse with FORCE_PWM low, while VE rises from the
+park level to the VCO's working level.
 
 .. list-table::
    :header-rows: 1
@@ -646,46 +645,58 @@ ramped from zero in 10 us, 80 us in all:
      - Corner
      - Peak inductor current
      - VPOS overshoot
+     - Largest VPOS error
      - First conducting pulse
      - CPU minutes
    * - low
      - tt
-     - 146 mA
-     - 1.97 %
-     - 13.1 us
-     - 4.6
-   * - low
-     - ss_cold
-     - 108 mA
-     - 1.40 %
-     - 17.5 us
+     - 86 mA
+     - 0
+     - 0.80 %
+     - 27.7 us
      - 4.7
    * - low
+     - ss_cold
+     - 75 mA
+     - 0
+     - 0.84 %
+     - 27.6 us
+     - 4.4
+   * - low
      - ff_hot
-     - 198 mA
-     - 2.55 %
-     - 9.8 us
-     - 4.0
+     - 107 mA
+     - 0
+     - 0.81 %
+     - 31.4 us
+     - 4.5
    * - high
      - tt
-     - 143 mA
-     - 2.46 %
+     - 49 mA
+     - 0.05 %
+     - 0.25 %
      - 12.5 us
-     - 7.7
+     - 10.3
    * - high
      - ss_cold
-     - 108 mA
-     - 1.97 %
+     - 44 mA
+     - 0.01 %
+     - 0.33 %
      - 16.5 us
-     - 9.7
+     - 9.5
    * - high
      - ff_hot
-     - 190 mA
-     - 3.05 %
+     - 61 mA
+     - 0.02 %
+     - 0.27 %
      - 9.5 us
-     - 5.7
+     - 9.8
 
-Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us:
+Before the precharge the overshoot read 1.97 / 2.46 % at tt, 1.40 / 1.97 % at
+ss_cold and 2.55 / 3.05 % at ff_hot (FORCE_PWM low / high), with peak
+currents of 108 to 198 mA.
+
+Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us, with C1
+precharged while parked:
 
 .. list-table::
    :header-rows: 1
@@ -699,21 +710,21 @@ Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us:
    * - tt
      - 0.293 V
      - 2.475 V
-     - 1.08 %
-     - 3.4 us
-     - 3.6
+     - 1.09 %
+     - 3.5 us
+     - 4.7
    * - ss_cold
      - 0.211 V
      - 2.475 V
-     - 1.10 %
-     - 3.7 us
-     - 3.1
+     - 1.11 %
+     - 3.8 us
+     - 4.5
    * - ff_hot
      - 0.390 V
      - 2.475 V
-     - 1.07 %
-     - 3.4 us
-     - 4.5
+     - 1.08 %
+     - 3.6 us
+     - 4.6
 
 DIM_P step from 5 to 2 at 10 us and back at 230 us (F11, G1), review_dim at
 20 mA, 330 us in all. Each error is the mean over the last 10 us before the

@@ -145,7 +145,9 @@ def selector_faults(waves, delay=20e-9, recovery=1e-9):
     ss_cold, and clock edges are at least 400 ns apart, so 20 ns separates a
     late edge from one with no clock. A flop is armed once clear_b has been
     high for its recovery time, which flop_recovery prints (at most 0.7 ns); an
-    edge that comes sooner after the clear may set the flop or not.
+    edge that comes sooner after the clear may set the flop or not. An edge
+    less than delay before the end of the record is not judged, because its
+    answer may fall after the run.
     """
     time = waves["time"]
     half = 0.5 * waves["vdd"]
@@ -164,7 +166,7 @@ def selector_faults(waves, delay=20e-9, recovery=1e-9):
             near = (time > fall - delay) & (time < fall + 1e-9)
             if not np.any(clear_b[near] < half[near]):
                 faults += 1
-        for edge in edges:
+        for edge in edges[edges + delay <= time[-1]]:
             armed = (sample(time, clear_b, edge) > sample(time, half, edge)
                      and sample(time, clear_b, edge - recovery) > sample(time, half, edge))
             low = sample(time, output, edge) < sample(time, half, edge)

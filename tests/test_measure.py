@@ -240,3 +240,16 @@ def test_zcd_stress_needs_every_net():
     del waves["zcd_sm"]
     with pytest.raises(KeyError):
         stress.largest_terminal_voltage(waves)
+
+
+def test_selector_edge_at_end_of_record():
+    # the CKV edge at 5.4 us is answered 0.5 ns later, but the record stops 0.3 ns after it
+    waves = selector_waves()
+    keep = waves["time"] < 5.4003e-6
+    waves = {name: values[keep] for name, values in waves.items()}
+    assert converter.selector_faults(waves) == 0
+
+
+def test_selector_missed_edge_before_end():
+    waves = selector_waves(missed_edge=5.5e-6)
+    assert converter.selector_faults(waves) == 1
