@@ -22,6 +22,23 @@ bias_ok rose before VDD reached 90 % at ff_hot
    The 1 pF delay capacitor charged too fast from the larger ff_hot current.
    It is now 2 pF.
 
+Block rows met only at the plan's 5 uA
+   Each block bench drives its block from an ideal 5 uA source, as the plan
+   gives the bias. The bias cell itself delivers 3.65, 5.14 and 7.31 uA at
+   ss_cold, tt and ff_hot (an operating point of bias alone), because a
+   constant-gm reference scales as one over R squared and the high_po corners
+   move R by 15 %. The blanking, ramp and VCO decks of the CI run were rerun
+   by hand with the bias cell in place of the source. The blanking then reads
+   90, 54 and 35 ns against 40 to 70 ns, the ramp slope 0.084, 0.143 and
+   0.240 A/us against 0.105 to 0.175 A/us, and the VCO at VE - VC0 = 0.18 V
+   562 kHz at ss_cold, while at ff_hot it gives fewer than three CKV edges in
+   the bench's window. The comparator delay stays under 38 ns. The converter
+   benches use the bias cell and meet their rows, but at ff_hot the 35 ns
+   blanking ends while the current comparator is still recovering from the
+   turn-on spike, which is why load5_forced does not settle there. Not fixed:
+   a bias whose current tracks the timing capacitors is still to be designed,
+   and the case stands on the pending list.
+
 Clamp level generator latched
    The mirror diode sat on the wrong side of the pair, giving positive feedback.
    The pair drains were swapped.

@@ -433,6 +433,61 @@ capacitors exist so that truncation-error control sees a latch turn (about
 0.5 pC against chgtol = 1e-14), and every setting moves all the converter
 runs. None was taken.
 
+Shorter vpos runs
+-----------------
+
+The vpos runs took 30 us, of which the last ten periods (about 15 us) are
+measured. Cut at 20 us, the waveforms of the CI run before this change still
+settled at ss_cold, but every run at tt and ff_hot drifted by 0.6 to 1.1 mV
+across its last ten periods, because VPOS started 0.80 mV (tt), 0.87 mV
+(ff_hot) and 0.13 mV (ss_cold) above the level it settled to, within 0.1 mV
+for every code. The deck now starts VPOS at that level (its dvpos by
+corner) and runs 20 us, and a mismatch sample, whose VE starts up to 5 mV
+off, runs 24 us after its 6 us first pass. Each row is a run of ``signoff sim
+signoff/akispwm.toml vpos --corner C --at dim=N``, with five to seven other
+runs on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Iterations
+     - Drift over the last ten periods
+   * - tt, code 5, before
+     - 30 us
+     - 120 600
+     - -0.05 mV
+   * - tt, code 5
+     - 20 us
+     - 82 100
+     - -0.08 mV
+   * - tt, code 0
+     - 20 us
+     -
+     - -0.19 mV
+   * - ss_cold, codes 0 and 7
+     - 20 us
+     -
+     - -0.24 and -0.05 mV
+   * - ff_hot, codes 0 and 7
+     - 20 us
+     -
+     - -0.17 and -0.25 mV
+   * - tt, code 0, eight samples
+     - 20 us
+     -
+     - -0.43 to -0.17 mV
+   * - tt, code 0, eight samples
+     - 24 us
+     -
+     - -0.17 to +0.11 mV
+
+The shorter runs cut the simulated time of the 32 vpos runs from 1008 us
+to 720 us. Against the 30 us runs, the six nominal runs above moved by at
+most 0.012 % of VPOS error and 0.03 point of efficiency, and the largest
+sample error went from 0.232 to 0.253 %.
+
 Runs and minutes
 ----------------
 
