@@ -35,9 +35,18 @@ Block rows met only at the plan's 5 uA
    the bench's window. The comparator delay stays under 38 ns. The converter
    benches use the bias cell and meet their rows, but at ff_hot the 35 ns
    blanking ends while the current comparator is still recovering from the
-   turn-on spike, which is why load5_forced does not settle there. Not fixed:
-   a bias whose current tracks the timing capacitors is still to be designed,
-   and the case stands on the pending list.
+   turn-on spike, which is why load5_forced does not settle there. A
+   threshold-referenced source for the blanking alone was tried in a test
+   deck (MN1 40/1 in weak inversion across a high_po resistor, an lvt
+   follower and an lvt PMOS mirror, with a start-up that turns off once the
+   loop runs). It started at every corner with VDD ramped in 10 us and gave
+   1.35, 1.27 and 1.22 uA at ss_cold, tt and ff_hot with a 400 um resistor,
+   which with the blanking's own spread at a fixed current would put the
+   blanking near 64, 55 and 51 ns. With a 440 um resistor the same deck read
+   3.8 uA at ss_cold, with the resistor carrying a third of the mirror's
+   current, which is not understood. It is not built: it would be one more
+   self-biased loop whose start-up must be shown, and the case stands on the
+   pending list.
 
 Clamp level generator latched
    The mirror diode sat on the wrong side of the pair, giving positive feedback.
