@@ -493,12 +493,11 @@ Runs and minutes
 
 The table gives the runs of one whole ``signoff run`` and the elapsed time
 of each ngspice run (first passes included, ``python3 scripts/run_minutes.py
-build/signoff/akispwm``), from the CI run of this change: ``.ci/run`` in a
-fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``), so
-that signoff ran two runs at a time. Three review runs shared the machine's
-other six cores throughout. The column "alone" is one run of the same bench
-with the 5 ns limit and at most four other runs on the machine. Block
-benches take under 2.5 minutes each.
+build/signoff/akispwm``), from a CI run of this change: ``.ci/run`` in a
+fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``)
+with nothing else running on the machine, so that signoff ran two runs at a
+time. Each run is one thread, so its elapsed minutes are its CPU minutes.
+Block benches take under 2.5 minutes each.
 
 .. list-table::
    :header-rows: 1
@@ -506,49 +505,53 @@ benches take under 2.5 minutes each.
    * - Bench
      - Simulated time
      - Runs
-     - Minutes a run, two cores (mean, range)
-     - Minutes a run alone
+     - Minutes a run (mean, range)
      - Minutes in all
-   * - vpos
-     - 30 us (36 us with the first pass of a mismatch sample)
-     - 32 (8 codes at 3 corners, 8 mismatch samples)
-     - 3.9 (3.0 to 5.0)
-     - 2.3
-     - 123
+   * - vpos, nominal
+     - 20 us
+     - 24 (8 codes at 3 corners)
+     - 2.0 (1.7 to 2.3)
+     - 48
+   * - vpos, mismatch samples
+     - 24 us after a first pass of 6 us
+     - 8
+     - 3.3 (2.9 to 3.6)
+     - 26
    * - load5
      - 50 us (56 us with the first pass)
      - 11 (3 corners, 8 mismatch samples)
-     - 4.0 (3.3 to 4.5)
-     - 2.2
-     - 44
+     - 3.2 (2.9 to 3.5)
+     - 35
    * - load50
      - 20 us
      - 3
-     - 3.6 (3.3 to 3.9)
-     - 2.1
-     - 11
+     - 3.0 (2.8 to 3.3)
+     - 9
    * - load5_forced
      - 30 us
      - 3
-     - 4.5 (4.2 to 4.9)
-     - 2.5
-     - 14
-   * - quiescent, logic_set, flop_recovery and the block benches, the planted faults
+     - 3.5 (3.4 to 3.5)
+     - 10
+   * - quiescent, logic_set, flop_recovery, the block benches, the planted
+       fault, the layout build and the measurement tests
      - under 56 us, or AC and DC
      - about 48
      - under 2.5
-     -
-     - about 40
+     - about 34
 
-The converter runs add to 191 CPU minutes, and the whole ``.ci/run`` used
-233 CPU minutes (user time) and 121.6 minutes of wall time, with SIGNOFF
-OPEN for akispwm and SIGNOFF PASS for isense_core. That misses the 2-core
-bound of 200 CPU minutes and 120 minutes, and every converter run took
-over the aim of 3 CPU minutes. On this machine a run costs 1.5 to 2 times
-its alone figure once several runs share it (the CI run before, eight at a
-time on 8 cores, read 2.7 to 4.6 minutes a run and 185 CPU minutes in
-all), so the bound is not met with margin on any count. The remaining
-levers are in the tolerance table above and in fewer or shorter runs.
+The converter runs add to 129 CPU minutes, and the whole ``.ci/run`` used
+163 CPU minutes (user and system time) and 84.6 minutes of wall time, within
+the 2-core bound of 200 CPU minutes and 120 minutes. Spread over eight
+cores the same CPU minutes would take about 25 minutes, which was not run
+this time. That run ended with SIGNOFF FAIL, because load50 at ss_cold
+counted two selector faults that were not yet on the pending list, so make
+stopped before the isense_core configuration (about 3 CPU minutes in the CI
+run before). The nominal vpos runs and load50 meet the aim of 3 CPU minutes
+a run; the mismatch samples of vpos, load5 and load5_forced take 2.9 to 3.6
+minutes and miss it. The CI run before this change, with 30 us vpos runs and
+three review runs on the machine's other cores, took 233 CPU minutes and
+121.6 minutes. Its load5 runs, unchanged since, took 4.0 minutes against 3.2
+here, so about a fifth of that run's cost came from sharing the machine.
 
 The review benches (``make review``), the sweep (``make sweep``) and the
 crossings (``make crossings``) are not part of CI.
