@@ -153,13 +153,14 @@ First review (R1 to R11)
      - serious
      - Only measured nodes are saved, the output and the EA are precharged,
        and each bench has its minutes.
-     - The cost table in the simulation cost document. In the CI run (8
-       cores, eight runs at a time, 5 ns step limit) a converter transient
-       took 2.7 to 4.6 CPU minutes (mean 3.7 for vpos, 2.9 for load5) and
-       the whole CI 185 CPU minutes and 24 minutes. With up to four other
-       runs on the machine a transient takes 2.1 to 2.5 CPU minutes, and the
-       2-core projection is about 130 CPU minutes; it has not been run
-       pinned to two cores. Open for the per-run aim.
+     - The cost table in the simulation cost document. In the CI run pinned
+       to two cores with nothing else on the machine (5 ns step limit, vpos
+       runs of 20 us started at their settled VPOS) a converter transient
+       took 1.7 to 3.6 CPU minutes (mean 2.0 for the nominal vpos runs, 3.3
+       for its mismatch samples, 3.2 for load5) and the whole CI 163 CPU
+       minutes and 84.6 minutes, within the 2-core bound of 200 CPU minutes
+       and 120 minutes. Open for the per-run aim of 3 CPU minutes, which the
+       vpos samples, load5 and load5_forced miss.
 
 Second review (C1 to C3)
 ------------------------
@@ -247,7 +248,9 @@ change (the CI run).
      - Pair and loads 80 um2 at long L, cascoded; early trip by a 6 mV poly
        resistor.
      - Row zcd_trip, eight samples at each corner: -3.5 to +5.6 mA (tt),
-       -4.1 to +3.6 mA (ss_cold), -1.3 to +6.7 mA (ff_hot), met.
+       -4.1 to +3.6 mA (ss_cold), -1.3 to +6.7 mA (ff_hot), met (signoff sim
+       by hand). In CI the row zcd_trip_mismatch runs the eight samples at
+       tt: 0.33 to 7.06 mA, met.
    * - F3
      - VCO threshold sigma 10.6 mV and comparator trip sigma 6.5 mV.
      - serious
@@ -255,7 +258,11 @@ change (the CI run).
      - vco_law with eight samples: f180 306 to 366 kHz (tt), 383 to 448 kHz
        (ss_cold), 235 to 276 kHz (ff_hot), met. comparator with eight
        samples: trip error sigma 3.4 mV at each corner, worst delay 36 ns,
-       met. fsw_5ma_mismatch and efficiency_5ma_mismatch in the CI run: all
+       met (both by signoff sim by hand). In CI the rows
+       vco_light_load_mismatch and comparator_delay_mismatch run the eight
+       samples at tt: 306.5 to 366.1 kHz and 24.6 to 37.6 ns, met. All
+       these block rows drive the block from an ideal 5 uA, not the bias
+       cell (design notes, pending bias_spread). fsw_5ma_mismatch and efficiency_5ma_mismatch in the CI run: all
        8 samples settle and read 246 to 349 kHz and 89.3 to 90.4 %, met.
    * - F4
      - The on-resistance rows ran only at ss_cold, their best corner.
@@ -287,10 +294,12 @@ change (the CI run).
        flip-flops with 0.3 pF on every node (0.1 pF on the flop on CLK and
        on the latch), and the converter benches take a 5 ns limit instead of
        1 ns, backed by the runs in the simulation cost document.
-     - selector_faults in the CI run with the 5 ns limit, 0.1 pF on the
-       flop on CLK and ON from q_n: 0 in all 49 converter runs, met (rows
-       selector_vpos, selector_load50, selector_load5). Without the limit
-       the CI run before had 3 faults in 49 runs.
+     - selector_faults in the CI run pinned to two cores after the EA's C1
+       precharge: 0 in 48 of 49 converter runs, and 2 in load50 at ss_cold,
+       where the flop on CKV rose 23.8 ns after an edge that came 2.9 ns
+       after the clear (rows selector_vpos and selector_load5 met,
+       selector_load50 missed and listed). The CI run before had 0 in all
+       49, and without the limit 3 faults in 49 runs.
    * - F7
      - pfet_01v8 0.42/20 um had a fatal model error at ss_cold.
      - not rated serious
@@ -387,7 +396,8 @@ Review of the corners work (G1 to G5)
        ON from q_n. MIM area of the logic: about 3,850 um2 (24 flop nodes of
        144 um2, 6 of 49 um2 and 2 latch nodes of 49 um2), half the drawn
        sense core, a figure for the datasheet.
-     - selector_faults in the CI run: 0 in all 49 converter runs, met. In
+     - selector_faults in the CI run before the C1 precharge: 0 in all 49
+       converter runs; in the run after it, 2 in load50 at ss_cold (F6). In
        about 100 other runs with the present logic one fault was counted,
        where the selector clear ended within 0.1 ns of a CLK edge. The
        flop_recovery bench shows that edge inside the flop's recovery time

@@ -541,12 +541,16 @@ Block benches take under 2.5 minutes each.
 
 The converter runs add to 129 CPU minutes, and the whole ``.ci/run`` used
 163 CPU minutes (user and system time) and 84.6 minutes of wall time, within
-the 2-core bound of 200 CPU minutes and 120 minutes. Spread over eight
-cores the same CPU minutes would take about 25 minutes, which was not run
-this time. That run ended with SIGNOFF FAIL, because load50 at ss_cold
-counted two selector faults that were not yet on the pending list, so make
-stopped before the isense_core configuration (about 3 CPU minutes in the CI
-run before). The nominal vpos runs and load50 meet the aim of 3 CPU minutes
+the 2-core bound of 200 CPU minutes and 120 minutes. That run ended with
+SIGNOFF FAIL, because load50 at ss_cold counted two selector faults that
+were not yet on the pending list, so make stopped before the isense_core
+configuration. The next CI run, with that miss listed and the eight
+mismatch samples of comparator, vco_law and zcd_trip added (27 block runs
+of under a minute each), ran on all eight cores: 28.4 minutes and 192 CPU
+minutes, SIGNOFF OPEN for akispwm and SIGNOFF PASS for isense_core, with
+the same figures. Eight runs at a time made each converter run about a
+fifth slower (vpos 2.7, load5 3.7, load50 3.3 and load5_forced 4.3 minutes
+a run), so its CPU minutes are not the 2-core figure. The nominal vpos runs and load50 meet the aim of 3 CPU minutes
 a run; the mismatch samples of vpos, load5 and load5_forced take 2.9 to 3.6
 minutes and miss it. The CI run before this change, with 30 us vpos runs and
 three review runs on the machine's other cores, took 233 CPU minutes and
