@@ -35,7 +35,8 @@ Block rows met only at the plan's 5 uA
    the bench's window. The comparator delay stays under 38 ns. The converter
    benches use the bias cell and meet their rows, but at ff_hot the 35 ns
    blanking ends while the current comparator is still recovering from the
-   turn-on spike, which is why load5_forced does not settle there. A
+   turn-on spike, which is why load5_forced there alternates between on-times
+   of about 36 and 157 ns and settles or not by where its run ends. A
    threshold-referenced source for the blanking alone was tried in a test
    deck (MN1 40/1 in weak inversion across a high_po resistor, an lvt
    follower and an lvt PMOS mirror, with a start-up that turns off once the

@@ -548,8 +548,11 @@ configuration. The next CI run, with that miss listed and the eight
 mismatch samples of comparator, vco_law and zcd_trip added (27 block runs
 of under a minute each), ran on all eight cores: 28.4 minutes and 192 CPU
 minutes, SIGNOFF OPEN for akispwm and SIGNOFF PASS for isense_core, with
-the same figures. Eight runs at a time made each converter run about a
-fifth slower (vpos 2.7, load5 3.7, load50 3.3 and load5_forced 4.3 minutes
+the same figures. The added block runs took 5 s (comparator), 39 s
+(vco_law) and 10 s (zcd_trip) each at tt in the 2-core run, so their
+samples add about 7 CPU minutes, and the 2-core total is about 170 CPU
+minutes. Eight runs at a time made each converter run about a fifth
+slower (vpos 2.7, load5 3.7, load50 3.3 and load5_forced 4.3 minutes
 a run), so its CPU minutes are not the 2-core figure. The nominal vpos runs and load50 meet the aim of 3 CPU minutes
 a run; the mismatch samples of vpos, load5 and load5_forced take 2.9 to 3.6
 minutes and miss it. The CI run before this change, with 30 us vpos runs and
