@@ -454,6 +454,21 @@ Selector flop late after its clear
    carries 0.1 pF, whose clock comes from the pin with its own breakpoints,
    and the flops on CKV, ZC and the timeout keep 0.3 pF.
 
+CKV flop late after a clear just before its edge
+   In the CI run pinned to two cores, load50 at ss_cold counted two
+   selector faults: the clear rose 2.9 ns before a CKV edge and the flop on
+   CKV rose 23.8 ns after it, past the measure's 20 ns window. The flop on
+   CKV carries 0.3 pF a node, three times the flop on CLK, so it resolves
+   about three times slower near its recovery time, which flop_recovery
+   measures only for the flop on CLK. The set came about 24 ns late and the
+   run met its figures. Not fixed; listed on the pending list.
+
+Selector edge counted at the end of a record
+   A 20 us vpos run at ff_hot counted a missed CKV edge 4 ns before the end
+   of the run, because the flop's answer fell after it. selector_faults now
+   judges only edges at least its 20 ns window before the end of the record
+   (pytest cases for an edge cut off and for a missed edge before the end).
+
 Latch came back set after a short reset
    With the 5 ns limit, load5_forced at ff_hot ran at 1244 kHz: after a pulse
    of minimum width, ON dropped for under 1 ns and the latch came back set.
@@ -501,6 +516,14 @@ Start-up sag in the converter benches
    above its code by the charge the load takes before the first set, and the
    ring now starts one stage before its CKV edge, so the first set comes at
    the first CLK edge (0.5 us).
+
+Shortened vpos runs drifted at tt and ff_hot
+   Cut at 20 us, every vpos run at tt and ff_hot drifted 0.6 to 1.1 mV over
+   its last ten periods, because VPOS started 0.80 and 0.87 mV above the
+   level it settled to (0.13 mV at ss_cold), the same within 0.1 mV for
+   every code. vpos now adds that step to its start by corner, and all 32
+   runs of the CI run settled within 20 us (24 us for a mismatch sample),
+   with drift at most 0.37 mV.
 
 Mismatch samples started from the nominal VE
    Each mismatch sample started with VE at the nominal working point, but the
