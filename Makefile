@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/akispwm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck crossings test pytest signoff cases review sweep clean
+.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck crossings test pytest signoff cases review sweep sweep-corners clean
 
 all:
 	$(MAKE) --no-print-directory -j3 --output-sync=target converter
@@ -60,8 +60,17 @@ review: layout
 	$(REVIEW_SIM)/review_code0 review_code0 --at vbat=4.2
 
 # efficiency over load and every DIM_P code at the typical corner, not part of CI
-sweep:
-	$(SIGNOFF) sim $(REVIEW) sweep --corner tt --samples 0 --at dim=0,1,2,3,4,5,6,7 --at load_ma=5,10,20,35,50
+# sweep-corners adds 5, 20 and 50 mA at code 5 at ss_cold and ff_hot, and 5 mA with
+# FORCE_PWM at every corner for the gain of SPWM. Each corner writes its own folder.
+SWEEP_JOBS ?= 3
+SWEEP_SIM = $(SIGNOFF) sim $(REVIEW) sweep --samples 0 -j $(SWEEP_JOBS)
+sweep: layout
+	$(SWEEP_SIM) --corner tt --at dim=0,1,2,3,4,5,6,7 --at load_ma=5,10,20,35,50 --at force=0 --out build/sweep_tt
+
+sweep-corners: layout
+	$(SWEEP_SIM) --corner ss_cold --at dim=5 --at load_ma=5,20,50 --at force=0 --out build/sweep_ss_cold
+	$(SWEEP_SIM) --corner ff_hot --at dim=5 --at load_ma=5,20,50 --at force=0 --out build/sweep_ff_hot
+	for corner in tt ss_cold ff_hot; do $(SWEEP_SIM) --corner $$corner --at dim=5 --at load_ma=5 --at force=1 --out build/sweep_forced_$$corner || exit 1; done
 
 # regenerate the synthetic measurement cases
 cases:

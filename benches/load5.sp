@@ -4,6 +4,7 @@ akispwm at 5 mA in SPWM, VPOS 2.5 V
 .param force = 0
 .param en_start = 1
 .param en_time = 1n
+.param first_pass = 0
 .param tstop = 50u
 
 * VE 0.5 us before a set, and VPOS above the EA's balance, by corner (ss_cold, ff_hot, tt)

@@ -5,7 +5,7 @@ set start_saves = ( $start_saves clk xdut.ckv xdut.xlogic.q_clk xdut.xlogic.q_vc
 set start_saves = ( $start_saves xdut.lson xdut.xzcd.cg_bias xdut.xzcd.cg_out xdut.xzcd.gain_mid xdut.xzcd.gain_out xdut.ib_zcd xdut.xzcd.na_mid xdut.xzcd.pa xdut.xzcd.pb )
 set start_saves = ( $start_saves xdut.xzcd.pref xdut.xzcd.rd xdut.xzcd.ref_c xdut.xzcd.sd xdut.xzcd.sm xdut.xzcd.sw_c xdut.xzcd.trip xdut.zc xdut.xzcd.zc_b )
 .endc
-.param first_pass = 0
+
 .include benches/start.inc
 
 .control

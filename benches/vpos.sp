@@ -4,6 +4,7 @@ akispwm VPOS accuracy at 20 mA
 .param force = 0
 .param en_start = 1
 .param en_time = 1n
+.param first_pass = 0
 * A mismatch sample starts VE up to 5 mV off its level, so it runs 4 us longer.
 .param tstop = {MC_MM_SWITCH > 0.5 ? 24e-6 : 20e-6}
 
