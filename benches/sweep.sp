@@ -4,7 +4,9 @@ akispwm efficiency over load and code
 .param en_start = 1
 .param en_time = 1n
 .param first_pass = 1
-.param tstop = {load_ma < 7 ? 50e-6 : load_ma < 15 ? 40e-6 : 30e-6}
+* Near the hand-over from the VCO to CLK (about 33 mA) the set period changes
+* between the two clocks and the runs take longer to settle.
+.param tstop = {load_ma < 7 ? 50e-6 : load_ma < 15 ? 40e-6 : load_ma < 25 ? 30e-6 : load_ma < 40 ? 50e-6 : 40e-6}
 
 * VE and VPOS start levels by corner (ss_cold, ff_hot, tt)
 * The 5, 20 and 50 mA levels at code 5 are those of load5, vpos and load50 (SPWM)
