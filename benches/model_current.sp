@@ -1,0 +1,78 @@
+model sense gain, ramp, blanking and comparator, biased by the bias cell
+
+* supplies
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 1
+Cdd vdd 0 100n
+Vbat vbat 0 {vbat}
+
+* bias cell, its unused outputs into the rail
+Xbias vdd 0 ib_ea ib_sense ib_ramp ib_blank ib_vco ib_zcd bias_ok bias
+Vib_ea ib_ea 0 0
+Vib_vco ib_vco 0 0
+Vib_zcd ib_zcd 0 0
+
+* power PMOS, NMOS off, and the load on SW
+Vgp gp 0 0
+Vgn gn 0 0
+Xpower vbat 0 sw gp gn power_stage
+Iload sw 0 20m
+Vsw sw_src 0 2.5
+Rsw sw_src sw_r 1k
+Vsw_sense sw_r sw 0
+
+* sense core, ramp and blanking on the latch output
+Vve ve_src 0 0.45
+Rve ve_src ve 1k
+Xsense vbat vdd 0 sw gp ve vc vc0 cmp ib_sense isense_core
+Xramp vdd 0 on vc ib_ramp ramp
+Xblank vdd 0 on blanking ib_blank blank
+Cw_vc vc 0 30f
+Cw_cmp cmp 0 22f
+Cw_blank blanking 0 20f
+Von on_src 0 pulse(0 {vdd} 100n 2n 2n 1u 10u)
+Ron on_src on 1k
+
+* current into VC for the comparator, after the ramp has cleared
+Ivc 0 vc pwl(0 0 1.3u 0 2.7u 784u)
+
+.option method=gear
+.control
+save v(vc) v(vc0) v(on) v(blanking) v(cmp) v(ve) v(vdd) i(vsw_sense)
+
+* Take VC against the PMOS current at 20 and 120 mA
+op
+let vc_a = v(vc)
+let ipmos_a = 20m + i(vsw_sense)
+let vc0_node = v(vc0)
+alter iload dc = 120m
+op
+let vc_b = v(vc)
+let ipmos_b = 120m + i(vsw_sense)
+let gain = (vc_b - vc_a) / (ipmos_b - ipmos_a)
+let vc_offset = vc_a - gain * ipmos_a - vc0_node
+echo "sense_gain_v_per_a = $&gain"
+echo "vc0_v = $&vc0_node"
+echo "vc_offset_v = $&vc_offset"
+
+* Turn the PMOS off and run the ramp, blanking and comparator
+alter iload dc = 0
+alter vgp dc = $&v(vbat)
+let ve_trip = vc0_node + 0.22
+alter vve dc = $&ve_trip
+tran 0.5n 2.3u
+let mid = 0.5 * v(vdd)[0]
+meas tran ton when v(on)=$&mid rise=1
+meas tran va find v(vc) at=400n
+meas tran vb find v(vc) at=1000n
+let ramp_v_per_s = (vb - va) / 0.6u
+meas tran tblank when v(blanking)=$&mid fall=1
+let blank_s = tblank - ton
+meas tran tin when v(vc)=v(ve) rise=1 from=1.3u
+meas tran tout when v(cmp)=$&mid rise=1 from=1.3u
+let cmp_delay_s = tout - tin
+echo "ramp_v_per_s = $&ramp_v_per_s"
+echo "blank_s = $&blank_s"
+echo "cmp_delay_s = $&cmp_delay_s"
+.endc
+.end
