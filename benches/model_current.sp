@@ -38,27 +38,31 @@ Ivc 0 vc pwl(0 0 1.3u 0 2.7u 784u)
 
 .option method=gear
 .control
-save v(vc) v(vc0) v(on) v(blanking) v(cmp) v(ve) v(vdd) i(vsw_sense)
+save v(vbat) v(vc) v(vc0) v(on) v(blanking) v(cmp) v(ve) v(vdd) i(vsw_sense)
 
 * Take VC against the PMOS current at 20 and 120 mA
 op
-let vc_a = v(vc)
-let ipmos_a = 20m + i(vsw_sense)
-let vc0_node = v(vc0)
+let ipmos = 20m + i(vsw_sense)
+set vc_a = "$&v(vc)"
+set ipmos_a = "$&ipmos"
+set vc0_node = "$&v(vc0)"
+let vbat_level = v(vbat)
+set vbat_level = "$&vbat_level"
 alter iload dc = 120m
 op
-let vc_b = v(vc)
-let ipmos_b = 120m + i(vsw_sense)
-let gain = (vc_b - vc_a) / (ipmos_b - ipmos_a)
-let vc_offset = vc_a - gain * ipmos_a - vc0_node
+let ipmos = 120m + i(vsw_sense)
+set vc_b = "$&v(vc)"
+set ipmos_b = "$&ipmos"
+let gain = ($vc_b - $vc_a) / ($ipmos_b - $ipmos_a)
+let vc_offset = $vc_a - gain * $ipmos_a - $vc0_node
 echo "sense_gain_v_per_a = $&gain"
-echo "vc0_v = $&vc0_node"
+echo "vc0_v = $vc0_node"
 echo "vc_offset_v = $&vc_offset"
 
 * Turn the PMOS off and run the ramp, blanking and comparator
 alter iload dc = 0
-alter vgp dc = $&v(vbat)
-let ve_trip = vc0_node + 0.22
+alter vgp dc = $vbat_level
+let ve_trip = $vc0_node + 0.22
 alter vve dc = $&ve_trip
 tran 0.5n 2.3u
 let mid = 0.5 * v(vdd)[0]

@@ -50,6 +50,7 @@ Ldc ve dc_mid 1G
 Rdc dc_mid fb 1meg
 Idc vdd fb {(1.2 - ve_dc) / 1meg}
 
+.csparam vdd_level = {vdd}
 .control
 save v(vpos) v(fb) v(ve) v(vref) i(vpos)
 set wr_singlescale
@@ -58,22 +59,19 @@ foreach code 0 1 2 3 4 5 6 7
   let vpos_level = 2.0 + 0.1 * $code
   alter vpos dc = $&vpos_level
   alter vsel5 dc = 0
-  alter vsel$code dc = {vdd}
+  alter vsel$code dc = $&vdd_level
   op
   let rtop = (v(vpos) - v(fb)) / abs(i(vpos))
   echo "ea_code$code: VE $&v(ve) V, FB $&v(fb) V, Rtop $&rtop ohm"
-  let rtop_$code = rtop
+  echo "rtop_$code = $&rtop"
   ac dec 20 10 100meg
   let h_re = real(v(ve) / v(vpos))
   let h_im = imag(v(ve) / v(vpos))
   let a_re = real(v(ve) / (v(vref) - v(fb)))
   let a_im = imag(v(ve) / (v(vref) - v(fb)))
-  wrdata ea_ac_$code.txt h_re h_im a_re a_im
+  wrdata ea_ac_$code h_re h_im a_re a_im
   alter vsel$code dc = 0
-  destroy
-end
-foreach code 0 1 2 3 4 5 6 7
-  echo "rtop_$code = $&rtop_$code"
+  destroy all
 end
 .endc
 .end

@@ -42,6 +42,7 @@ Vswc swc 0 2.5 ac 1
 * reservoirs at their working level
 .ic v(xdrv.res)={0.44*vbat} v(xdrv_p.res)={0.44*vbat} v(xdrv_n.res)={0.44*vbat} v(xdrv_c.res)={0.44*vbat}
 
+.csparam vdd_level = {vdd}
 .option method=gear
 .control
 save v(vb) v(swp) v(swn) v(hs) v(ls) v(gp) v(gn) v(sw) i(vq) v(xdrv.res) i(vswc)
@@ -53,7 +54,7 @@ echo "csw_f = $&csw"
 tran 0.1n 2.8u 0 0.5n
 let vbat_level = v(vb)[0]
 let mid = 0.5 * vbat_level
-let half = 0.5 * {vdd}
+let half = 0.5 * vdd_level
 
 * on-resistance while the requests are static
 meas tran vb_on find v(vb) at=150n

@@ -6,7 +6,7 @@ module akispwm_model_tb;
   real step_s = 2e-9;
   real vbat_v = 3.6, vdd_v = 1.8, vref_v = 1.2;
   real load_before = 20e-3, load_after = 20e-3, step_at = 1.0, edge_s = 1e-6, stop_s = 100e-6;
-  real enable_at = 0.0;
+  real enable_at = 1e-9;
   integer code = 5, forced = 0, every = 5, out = 0;
   string waves;
 

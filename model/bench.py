@@ -24,6 +24,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|failed!|no 
 VCO_WINDOWS = ((0.20, 1e-6, 8e-6), (0.25, 9e-6, 13e-6), (0.30, 14e-6, 17e-6), (0.35, 18e-6, 20e-6))
 
 
+RUNNING = []
+
+
 class BenchError(Exception):
     """A simulation that failed, or a figure that cannot be taken."""
 
@@ -52,20 +55,29 @@ def start_deck(name, folder, parameters=None):
     os.makedirs(folder, exist_ok=True)
     path = wrap_deck(name, folder, parameters)
     log = open(os.path.join(folder, name.replace(".sp", ".log")), "w")
-    return subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    RUNNING.append(process)
+    return process, log
 
 
 def finish_deck(name, job):
     """Wait for a deck and return its printed figures; any ngspice failure raises."""
     process, log = job
-    code = process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log.close()
-    with open(log.name) as handle:
+    say(f"{name} took {usage.ru_utime + usage.ru_stime:.1f} CPU s")
+    return read_log(name, log.name, process.returncode)
+
+
+def read_log(name, path, code):
+    """The figures that a deck printed as name = number, unless its log shows a failure."""
+    with open(path) as handle:
         text = handle.read()
     bad = FAILURE.search(text)
     if code != 0 or bad:
         found = bad.group(0).strip() if bad else f"exit code {code}"
-        raise BenchError(f"{name} failed ({found}); see {log.name}")
+        raise BenchError(f"{name} failed ({found}); see {path}")
     values = {}
     for line in text.split("\n"):
         match = NUMBER.match(line)
@@ -260,7 +272,7 @@ def main():
     worst = None
     rtop, fits = {}, []
     for code in CODES:
-        frequency, compensator, amplifier = read_ac(os.path.join(folder, "ea", f"ea_ac_{code}.txt"))
+        frequency, compensator, amplifier = read_ac(os.path.join(folder, "ea", f"ea_ac_{code}"))
         vpos = 2.0 + 0.1 * code
         with open(os.path.join(folder, "ea", "model_ea.log")) as handle:
             found = re.search(rf"^rtop_{code} = (\S+)", handle.read(), re.M)
@@ -354,3 +366,7 @@ if __name__ == "__main__":
     except (BenchError, WaveError, plant.LoopError, subprocess.CalledProcessError, OSError) as failure:
         print(f"model: failed: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)
+    finally:
+        for process in RUNNING:
+            if process.poll() is None:
+                process.kill()
