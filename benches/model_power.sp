@@ -51,7 +51,7 @@ ac lin 1 1meg 1meg
 let csw = abs(imag(i(vswc))) / (2 * pi * 1meg)
 echo "csw_f = $&csw"
 
-tran 0.1n 2.8u 0 0.5n
+tran 0.2n 2.8u 0 1n
 let vbat_level = v(vb)[0]
 let mid = 0.5 * vbat_level
 let half = 0.5 * vdd_level

@@ -14,10 +14,10 @@ rhold hold vpos 1
 .option method=gear
 .control
 save vibat#branch vivdd#branch xdut.on
-tran 20n 10u
-meas tran ibat_avg avg i(vibat) from=6u to=10u
-meas tran ivdd_avg avg i(vivdd) from=6u to=10u
-meas tran on_max max v(xdut.on) from=6u to=10u
+tran 20n 6u
+meas tran ibat_avg avg i(vibat) from=3u to=6u
+meas tran ivdd_avg avg i(vivdd) from=3u to=6u
+meas tran on_max max v(xdut.on) from=3u to=6u
 echo "iq_vbat_a = $&ibat_avg"
 echo "iq_vdd_a = $&ivdd_avg"
 echo "iq_on_max_v = $&on_max"

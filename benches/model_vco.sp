@@ -21,8 +21,8 @@ Xsense vbat vdd 0 sw vbat ve vc vc0 cmp ib_sense isense_core
 Cw_vc vc 0 30f
 Cw_cmp cmp 0 22f
 
-* VE steps of 0.20, 0.25, 0.30 and 0.35 V above VC0
-Vstep step 0 pwl(0 0.20 8u 0.20 8.01u 0.25 13u 0.25 13.01u 0.30 17u 0.30 17.01u 0.35 20u 0.35)
+* VE steps of 0.15, 0.20, 0.25, 0.30 and 0.35 V above VC0
+Vstep step 0 pwl(0 0.15 7u 0.15 7.01u 0.20 14u 0.20 14.01u 0.25 18u 0.25 18.01u 0.30 21u 0.30 21.01u 0.35 23u 0.35)
 Bve ve_src 0 v = v(vc0) + v(step)
 Rve ve_src ve 1k
 Cw_ve ve 0 40f
@@ -37,7 +37,7 @@ Xff vdd 0 ckv 0 vdd vdd ff_q ff_qn spwm_dff
 .option method=gear
 .control
 save v(ckv) v(vc0) v(ve) v(step)
-tran 1n 20u 0 1n
+tran 2n 23u 0 2n
 set wr_singlescale
 set wr_vecnames
 let ckv = v(ckv)

@@ -21,7 +21,8 @@ LOADS_MA = range(5, 51)
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|failed!|no such vector|simulation\(s\) aborted|"
                      r"undefined parameter|unable to open|not a valid", re.I | re.M)
-VCO_WINDOWS = ((0.20, 1e-6, 8e-6), (0.25, 9e-6, 13e-6), (0.30, 14e-6, 17e-6), (0.35, 18e-6, 20e-6))
+VCO_WINDOWS = ((0.15, 1e-6, 7e-6), (0.20, 8e-6, 14e-6), (0.25, 15e-6, 18e-6), (0.30, 19e-6, 21e-6), (0.35, 21.5e-6, 23e-6))
+VCO_FIT_HZ = 2e6
 
 
 RUNNING = []
@@ -115,7 +116,13 @@ def vco_fit(path):
             say(f"VCO at VE - VC0 = {above:.3f} V: {len(inside)} edges, left out of the fit")
     if len(points) < 2:
         raise BenchError("the VCO ran at fewer than two of its levels")
-    above, frequency = np.array(points).T
+
+    # Fit the square law below 2 MHz, where it sets the rate and gm
+    # Above that the ring saturates, and the clock has taken over at 1 MHz.
+    points.sort()
+    below = [point for point in points if point[1] <= VCO_FIT_HZ]
+    chosen = below if len(below) >= 2 else points[:2]
+    above, frequency = np.array(chosen).T
     slope, intercept = np.polyfit(above, np.sqrt(frequency), 1)
     if slope <= 0:
         raise BenchError("the VCO frequency does not rise with VE")

@@ -150,10 +150,11 @@ def test_amplifier_fit_reads_gain_and_gbw():
 def test_vco_fit_recovers_the_square_law(tmp_path):
     print("model: f = k (VE - VT)^2 from synthetic CKV edges")
     k, threshold = 5e7, 0.1
+    steps = ((0.0, 0.15), (7.01e-6, 0.20), (14.01e-6, 0.25), (18.01e-6, 0.30), (21.01e-6, 0.35))
     rows, time_s, phase = [], 0.0, 0.0
     step = 2e-9
-    while time_s < 20e-6:
-        above = next(level for level, start, stop in reversed(bench.VCO_WINDOWS) if time_s >= start - 1e-6)
+    while time_s < 23e-6:
+        above = [level for start, level in steps if time_s >= start][-1]
         phase += k * max(above - threshold, 0) ** 2 * step
         rows.append((time_s, 1.8 * ((phase % 1.0) >= 0.5), 0.2, 0.2 + above, above))
         time_s += step
