@@ -70,3 +70,8 @@ cases:
 
 clean:
 	rm -rf build
+
+# model bench at one corner (make model CORNER=ss_cold): block fits, loop margin, load step, agreement
+.PHONY: model
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0

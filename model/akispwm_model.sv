@@ -1,8 +1,10 @@
 // akispwm real-number model
 `timescale 1ns / 1ps
 
-// The defaults are the plan's design values. The model bench overrides every
-// parameter that a block simulation gives at its corner.
+// The defaults are the plan's design values, and the cells' where the plan
+// gives none (network, clamps, park level). CSW, the driver delays, the
+// comparator and ZCD delays and the EA's gain are estimates. The model bench
+// overrides every parameter that a block simulation gives at its corner.
 module akispwm_model #(
   parameter real STEP = 2e-9,
 
@@ -16,13 +18,13 @@ module akispwm_model #(
   // power stage and driver
   parameter real RON_P = 0.45,
   parameter real RON_N = 0.35,
-  parameter real CSW = 150e-12,
+  parameter real CSW = 10e-12,
   parameter real VDIODE = 0.7,
   parameter real T_P_ON = 5e-9,
   parameter real T_P_OFF = 5e-9,
   parameter real T_DEAD = 10e-9,
   parameter real T_N_OFF = 5e-9,
-  parameter real GATE_ENERGY = 0.5e-9,
+  parameter real GATE_ENERGY = 0.45e-9,
 
   // current sense, ramp, comparator, blanking
   parameter real GAIN = 1.5,
@@ -36,7 +38,7 @@ module akispwm_model #(
   parameter real I_ZCD = 0.0,
   parameter real T_ZCD = 10e-9,
 
-  // VCO
+  // VCO, f = K_VCO (VE - VC0 - VT_OFFSET)^2
   parameter real K_VCO = 3.7e7,
   parameter real VT_OFFSET = 0.09,
 
@@ -52,9 +54,9 @@ module akispwm_model #(
   parameter real CLAMP_LOW = 0.92,
   parameter real PARK_LEVEL = 1.45,
 
-  // controller supply currents, quiescent
-  parameter real IQ_VDD = 120e-6,
-  parameter real IQ_VBAT = 40e-6,
+  // controller supply currents, the plan's budget of about 210 uA
+  parameter real IQ_VDD = 210e-6,
+  parameter real IQ_VBAT = 0.0,
   parameter real VDD_OK = 1.4,
 
   // start: a negative level starts from zero (VPOS) or parked (VE)
@@ -81,7 +83,7 @@ module akispwm_model #(
   logic bias_ok, cmp_raw, zc_raw, p_on, n_on;
   logic on, ls, park, vco_en;
   logic [7:0] sel;
-  real now, on_rise, on_fall, ls_fall, p_off_since, ton_ramp;
+  real now, on_rise, on_fall, ls_fall, p_off_since;
   real rtop, rbot, ratio, vl, icore, isw, vsw_old, vsw, tau;
   integer code;
 
@@ -109,6 +111,7 @@ module akispwm_model #(
 
   initial begin
     vc0 = VC0;
+    ratio = TAP / 2.5;
     vcap = START_VPOS < 0.0 ? 0.0 : START_VPOS;
     vpos = vcap;
     il = 0.0;
@@ -152,10 +155,10 @@ module akispwm_model #(
     if (ls && !p_on && now - p_off_since >= T_DEAD) n_on = 1'b1;
     if (!ls && now - ls_fall >= T_N_OFF) n_on = 1'b0;
 
-    // Select the ladder tap
+    // Select the ladder tap, held while the select is not one-hot
     code = -1;
     for (int k = 0; k < 8; k++) if (sel[k]) code = (code < 0) ? k : 8;
-    ratio = (code >= 0 && code < 8) ? TAP / (2.0 + 0.1 * code) : 0.5;
+    if (code >= 0 && code < 8) ratio = TAP / (2.0 + 0.1 * code);
     rtop = R_LADDER * (1.0 - ratio);
     rbot = R_LADDER * ratio;
 

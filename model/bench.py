@@ -108,7 +108,7 @@ def vco_fit(path):
         inside = edges[(edges > start) & (edges < stop)]
         chosen = (time_s > start) & (time_s < stop)
         above = float(np.mean(waves["ve"][chosen] - waves["vc0"][chosen]))
-        if len(inside) >= 3:
+        if len(inside) >= 2:
             frequency = (len(inside) - 1) / (inside[-1] - inside[0])
             points.append((above, frequency))
             say(f"VCO at VE - VC0 = {above:.3f} V: {frequency / 1e3:.1f} kHz")

@@ -1,0 +1,192 @@
+Real-number model
+=================
+
+``model/akispwm_model.sv`` is a real-number SystemVerilog model of the
+converter for chip-level simulation. It has the ports of the top cell, with
+the analog pins as ``real`` ports, and runs in Icarus Verilog
+(``iverilog -g2012``). The control logic is not modelled: the model
+instantiates the synthesisable ``spwm_logic`` from ``rtl/spwm_logic.sv`` as
+instance ``\logic``, so the model switches exactly as the logic decides. The
+analog part is integrated with a fixed step (``STEP``, 2 ns), cycle by cycle,
+with no averaging.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VBAT, VDD, VREF
+     - real input
+     - battery, core rail, reference (ideal at the pin)
+   * - CLK, DIM_P2, DIM_P1, DIM_P0, FORCE_PWM, EN
+     - logic input
+     - as on the top cell
+   * - ILOAD
+     - real input
+     - load current drawn from VPOS, in A
+   * - VPOS, SW
+     - real output
+     - output voltage at the capacitor terminal, switch node
+
+A bench can probe these variables inside the model: ``ve``, ``vc``, ``vc0``,
+``il`` (inductor current), ``vpos``, ``ckv``, ``cmp``, ``blank``, ``zc``, and
+the supply currents ``ibat`` and ``ivdd``.
+
+Equations
+---------
+
+Each step evaluates the blocks in the order below. Logic events (CLK, CKV,
+CMP, BLANK, ZC) take effect at their own times, so the comparator and ZCD
+delays are exact transport delays rather than multiples of the step.
+
+Driver and switches
+   The PMOS turns on ``T_P_ON`` after ON rises, once the NMOS is off, and off
+   ``T_P_OFF`` after ON falls. The NMOS turns on while LS is high and the
+   PMOS has been off for ``T_DEAD``, and off ``T_N_OFF`` after LS falls.
+   A closed switch sets SW to VBAT - ``RON_P`` i or -``RON_N`` i. With both
+   open, SW moves on ``CSW`` and is clamped by the body diodes at
+   -``VDIODE`` and VBAT + ``VDIODE``.
+
+Inductor and output
+   v_L = (SW - VPOS - DCR i_L) / (1 + DCR/RCORE), with di_L/dt = v_L / L and
+   the core-loss current v_L / RCORE in parallel. The current into VPOS is
+   i = i_L + v_L/RCORE, and dv_C/dt = (i - ILOAD) / COUT,
+   VPOS = v_C + ESR (i - ILOAD).
+
+Current sense and comparator
+   VC = VC0 + ``VC_OFFSET`` + ``GAIN`` i (while the PMOS is on) + ``RAMP`` t,
+   where t runs from the rising latch output. CMP follows VC > VE after
+   ``T_CMP``. BLANK is high for ``T_BLANK`` from each rising ON.
+
+Zero-current detector
+   While the NMOS is on, ZC follows i_L <= ``I_ZCD`` after ``T_ZCD``.
+
+VCO
+   f = ``K_VCO`` (VE - VC0 - ``VT_OFFSET``)^2 above the threshold and 0
+   below it, integrated as a phase. CKV is high in the second half of each
+   cycle, and the phase is held at zero while VCO_EN is low.
+
+Error amplifier, network and ladder
+   The amplifier is one pole, dVE/dt = (``A0`` (VREF - FB) - VE) / tau with
+   tau = ``A0`` / (2 pi ``GBW``). C2 holds VE - FB, C1 charges through R2
+   from the same node, and FB obeys the current balance
+   C2 d(VE - FB)/dt = -(v_C2 - v_C1)/R2 - (VPOS - FB)/R_top + FB/R_bottom.
+   The ladder of ``R_LADDER`` is tapped at ``TAP``/(2.0 + 0.1 code), the code
+   being the one SEL line that is high. VE is clamped to ``CLAMP_LOW`` and
+   ``CLAMP_HIGH`` times VC0. While PARK is high, VE is held at ``PARK_LEVEL``
+   times VC0 and C1 at VE - VREF, as the cell precharges it.
+
+Supplies
+   ibat is the PMOS current plus the charge of ``CSW`` at each turn-on, the
+   body-diode current into VBAT, ``GATE_ENERGY``/VBAT at each set and
+   ``IQ_VBAT``. ivdd is ``IQ_VDD``.
+
+The defaults of the parameters are the plan's design values, or the cells'
+where the plan gives none (network, clamps, park level). ``CSW``, the driver
+and ZCD delays and the EA's gain are estimates. Set ``START_VPOS`` and
+``START_VE`` to start the model settled; left negative, it starts from an
+empty output with VE parked, as at power-up.
+
+Averaged plant and loop gain
+----------------------------
+
+The loop margin is taken from an averaged DCM peak current-mode plant, after
+R. B. Ridley, "A New, Continuous-Time Model for Current-Mode Control", and
+J. Sun et al., "Averaged Modeling of PWM Converters Operating in
+Discontinuous Conduction Mode" (``model/plant.py``). In DCM the inductor
+current starts every cycle at zero, so the average output current is a static
+function of VE and VPOS:
+
+   Io = f Ipk^2 (L/2) (1/(VBAT - VPOS) + 1/VPOS)
+
+Ipk follows from VC crossing VE with the ramp, the comparator and driver
+delays and the blanking, and f is the slower of the 1 MHz clock and the VCO
+(the SPWM term), or the clock alone with FORCE_PWM. With gm = dIo/dVE and
+go = dIo/dVPOS at the operating point, the plant is
+
+   VPOS/VE = gm (1 + s C ESR) / (s C - go) e^(-s/fsw)
+
+with one switching period of delay. go/(2 pi C) is the plant's low-frequency
+pole, which lies in the left half plane while the ramp is large enough. The
+loop gain is T = -H G, where H = VE/VPOS is the transistor AC of the error
+amplifier with its network and ladder at the code. The margin is 180 degrees
+plus the phase of T at its last 0 dB crossing. A loop whose low-frequency
+phase shows positive feedback fails.
+
+Model bench
+-----------
+
+``signoff sim signoff/akispwm.toml model --corner tt --samples 0`` (or
+``make model CORNER=tt``) runs ``python3 -m model.bench`` at one corner. It
+simulates each block at the corner, through the corner's models and the
+configured netlists (the schematic, with the sense core from its extracted
+layout), and takes the model's parameters from the runs. Each block is fed
+from the bias cell where it has a bias input, so the model sees the bias
+currents that the converter sees. No parameter is typed in from an earlier
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Parameters
+   * - benches/model_current.sp
+     - bias, sense core, power stage, ramp and blanking; two operating points
+       at 20 and 120 mA, then the ramp, blanking and a comparator trip at
+       VE = VC0 + 0.22 V
+     - GAIN, VC0, VC_OFFSET, RAMP, T_BLANK, T_CMP
+   * - benches/model_vco.sp
+     - bias, sense core for VC0, VCO into a selector flop; VE stepped 0.15
+       to 0.35 V above VC0
+     - K_VCO, VT_OFFSET, fitted to the levels that run below 2 MHz
+   * - benches/model_power.sp
+     - driver and power stage: 100 mA through each switch, a buck cycle at
+       1 MHz into the inductor, an AC point at SW with both switches off
+     - RON_P, RON_N, T_P_ON, T_P_OFF, T_DEAD, T_N_OFF, GATE_ENERGY, CSW
+   * - benches/model_quiescent.sp
+     - the converter with VPOS held 5 % above its code, 6 us
+     - IQ_VDD, IQ_VBAT
+   * - benches/model_ea.sp
+     - bias, EA with its network, ladder at every code, loaded by the sense
+       core's comparator and the VCO; AC from VPOS with VE held at its 20 mA
+       level
+     - H = VE/VPOS for the loop; A0, GBW, R2, C1, C2 and R_LADDER for the
+       model
+   * - benches/model_vpos.sp
+     - the converter at 20 mA and code 5, as the vpos bench
+     - the transistors' efficiency for the agreement
+
+The bench prints every fitted parameter and these figures:
+
+* ``pm_deg``: the worst margin over 5 to 50 mA in 1 mA steps, every DIM_P
+  code, in SPWM and with FORCE_PWM, with ``pm_crossover_khz``, the case
+  (``pm_case``) and the plant pole there, and the lowest plant pole over the
+  codes at 5 and 50 mA (``plant_pole_min_hz``).
+* ``undershoot_pct``: the model at code 5 on a load step from 5 to 50 mA
+  with a 1 us edge, the fall of VPOS below its level before the step, in
+  percent of 2.5 V.
+* ``eff20_delta_pts``: the absolute difference between the model's
+  efficiency at 20 mA and code 5 and that of the transistor run, both
+  measured by ``python3 -m measure converter`` over the last ten settled
+  periods.
+
+It writes ``loop_gain.csv`` (the worst case, frequency, dB, degrees) and
+``load_step.csv`` (time, VPOS, ILOAD) into the run folder. The bench exits
+non-zero when a deck fails, a fit has too few points, or a run, model or
+transistor, has not settled.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Notes
+-----
+
+The ZCD's offset and delay (``I_ZCD``, ``T_ZCD``) are not simulated by the
+bench and keep their estimated defaults. The quiescent currents are those of
+the idle converter, so the model leaves out the supply current that the
+comparator, ramp and VCO add while switching. The averaged plant uses ideal
+switches, and the EA fit takes FB as a virtual ground between 1 and 200 kHz.
