@@ -180,7 +180,123 @@ transistor, has not settled.
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from ``signoff sim signoff/akispwm.toml model --corner C
+--samples 0`` at each corner, run one corner at a time on a shared 8-core
+machine. The block parameters and the transistor efficiency come from the
+schematic, with the sense core from its extracted layout; the margin comes
+from the averaged plant on the transistor AC of the EA; the undershoot and
+the model's efficiency come from the real-number model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Worst loop margin (pm_deg)
+     - 48.7 deg
+     - 53.4 deg
+     - 43.5 deg
+   * - Case, crossover
+     - code 7, 5 mA, FORCE_PWM, 5.21 kHz
+     - code 7, 5 mA, FORCE_PWM, 5.27 kHz
+     - code 7, 5 mA, FORCE_PWM, 5.27 kHz
+   * - Worst margin in SPWM
+     - 50.7 deg (code 0, 5 mA)
+     - 54.0 deg
+     - 46.6 deg (code 0, 5 mA)
+   * - Lowest plant pole, codes 0 to 7 at 5 and 50 mA
+     - 23.4 Hz
+     - 7.0 Hz
+     - 31.6 Hz
+   * - Undershoot, 5 to 50 mA in 1 us, code 5 (model)
+     - 1.37 %
+     - 1.43 %
+     - 1.38 %
+   * - Efficiency at 20 mA, code 5, model / transistors
+     - 93.18 / 92.89 %
+     - 94.32 / 93.65 %
+     - 91.39 / 90.95 %
+   * - eff20_delta_pts
+     - 0.29
+     - 0.66
+     - 0.44
+   * - Switching frequency at 20 mA, model / transistors
+     - 735 / 686 kHz
+     - 725 / 677 kHz
+     - 735 / 624 kHz
+   * - CPU time of the bench (converter run)
+     - 277 s (187 s)
+     - 322 s (232 s)
+     - 301 s (198 s)
+
+At ff_hot the margin misses the specification's 45 degrees with FORCE_PWM at
+5 mA and code 7. There the crossover (5.3 kHz) lies just below the network's
+zero, which the low-resistance and low-capacitance corner moves up to about
+5 kHz, so the network returns little phase. In SPWM the same corner keeps
+46.6 degrees.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - GAIN, VC0, VC_OFFSET
+     - 1.492 V/A, 0.204 V, 9.5 mV
+     - 1.645 V/A, 0.147 V, 6.0 mV
+     - 1.304 V/A, 0.272 V, 33.9 mV
+   * - RAMP, inductor-referred
+     - 0.144 A/us
+     - 0.076 A/us
+     - 0.276 A/us
+   * - T_BLANK, T_CMP
+     - 53.9 ns, 28.3 ns
+     - 90.2 ns, 32.4 ns
+     - 35.0 ns, 25.1 ns
+   * - K_VCO, VT_OFFSET
+     - 49.9 MHz/V2, 100 mV
+     - 42.8 MHz/V2, 65 mV
+     - 40.8 MHz/V2, 131 mV
+   * - RON_P, RON_N
+     - 0.469, 0.315 ohm
+     - 0.434, 0.279 ohm
+     - 0.464, 0.334 ohm
+   * - T_P_ON, T_P_OFF, T_DEAD, T_N_OFF
+     - 5.4, 4.0, 10.6, 3.2 ns
+     - 6.0, 4.4, 10.5, 3.8 ns
+     - 4.5, 3.6, 9.8, 2.7 ns
+   * - GATE_ENERGY, CSW
+     - 0.298 nJ, 7.9 pF
+     - 0.237 nJ, 8.1 pF
+     - 0.439 nJ, 7.6 pF
+   * - IQ_VDD, IQ_VBAT
+     - 161.9 uA, 0.0004 uA
+     - 110.9 uA, 0.0002 uA
+     - 252.9 uA, 0.019 uA
+   * - A0, GBW
+     - 77.1 dB, 9.5 MHz
+     - 72.4 dB, 7.3 MHz
+     - 70.5 dB, 12.4 MHz
+   * - R2, C1, C2
+     - 1.48 Mohm, 26.2 pF, 0.62 pF
+     - 1.50 Mohm, 31.1 pF, 0.75 pF
+     - 1.37 Mohm, 23.0 pF, 0.54 pF
+   * - R_LADDER
+     - 1.02 Mohm
+     - 1.11 Mohm
+     - 0.92 Mohm
+
+The ramp at ss_cold (0.076 A/us) is below the 0.099 A/us that the plan
+needs to keep the plant pole in the left half plane with a current-source
+load, because the bias cell gives 3.65 uA there. At the corner's 3.3 V the
+averaged plant, with the comparator and driver delays, still has its pole in
+the left half plane at every code at 5 and 50 mA (7.0 Hz at the lowest).
+
+The planted fault ``tests/faults/ea_network_c1.patch`` halves C1 in the
+EA's network. FAULT_FIGURES
 
 Notes
 -----

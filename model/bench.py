@@ -1,4 +1,4 @@
-"""Model bench: block parameters at the corner, the loop margin, and the model against the transistors."""
+"""Model bench at one corner."""
 
 import math
 import os
@@ -166,6 +166,13 @@ def amplifier_fit(frequency, amplifier):
     return float(magnitude[0]), gbw
 
 
+def worst_case(cases):
+    """The case of least margin; each case starts with its margin."""
+    if not cases:
+        raise BenchError("no loop case to judge")
+    return min(cases, key=lambda case: case[0])
+
+
 def write_csv(path, header, columns):
     with open(path, "w") as handle:
         handle.write(",".join(header) + "\n")
@@ -275,30 +282,28 @@ def main():
 
     # EA, network and ladder AC at the 20 mA level of VE
     ve_20 = plant.operating_ve(20e-3, 2.5, blocks)
-    run_deck("model_ea.sp", os.path.join(folder, "ea"), {"ve_dc": ve_20})
-    worst = None
-    rtop, fits = {}, []
+    ea = run_deck("model_ea.sp", os.path.join(folder, "ea"), {"ve_dc": ve_20})
+
+    # Sweep the loop gain over code, load and mode
+    cases, rtop, fits = [], {}, []
     for code in CODES:
         frequency, compensator, amplifier = read_ac(os.path.join(folder, "ea", f"ea_ac_{code}"))
-        vpos = 2.0 + 0.1 * code
-        with open(os.path.join(folder, "ea", "model_ea.log")) as handle:
-            found = re.search(rf"^rtop_{code} = (\S+)", handle.read(), re.M)
-        if not found:
-            raise BenchError(f"model_ea.sp printed no rtop_{code}")
-        rtop[code] = float(found.group(1))
+        rtop[code] = need(ea, f"rtop_{code}", "model_ea.sp")
         fits.append(network_fit(frequency, compensator, rtop[code]) + amplifier_fit(frequency, amplifier))
         for forced in (False, True):
             for load_ma in LOADS_MA:
-                point = plant.operating_point(load_ma * 1e-3, vpos, blocks, forced)
+                point = plant.operating_point(load_ma * 1e-3, 2.0 + 0.1 * code, blocks, forced)
                 loop = plant.loop_gain(compensator, plant.plant(frequency, point, blocks))
                 pm, crossover = plant.margin(frequency, loop)
-                if worst is None or pm < worst[0]:
-                    worst = (pm, crossover, code, load_ma, forced, point, loop, frequency)
+                cases.append((pm, crossover, code, load_ma, forced, point, loop, frequency))
+    worst = worst_case(cases)
     pm, crossover, code, load_ma, forced, point, loop, frequency = worst
     show("pm_deg", pm)
     show("pm_crossover_khz", crossover / 1e3)
     print(f"pm_case: code {code}, {load_ma} mA, {'FORCE_PWM' if forced else 'SPWM'}, fsw {point.fsw / 1e3:.0f} kHz", flush=True)
     show("pm_fsw_khz", point.fsw / 1e3)
+    show("pm_spwm_deg", worst_case([case for case in cases if not case[4]])[0])
+    show("pm_forced_deg", worst_case([case for case in cases if case[4]])[0])
     show("pm_plant_pole_hz", point.pole_hz(blocks.cout))
     poles = [plant.operating_point(load * 1e-3, 2.0 + 0.1 * one, blocks).pole_hz(blocks.cout) for one in CODES for load in (5, 50)]
     show("plant_pole_min_hz", min(poles))

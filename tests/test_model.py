@@ -126,6 +126,15 @@ def test_loop_without_crossing_fails():
         plant.margin(FREQUENCY[:1], integrator_loop()[:1])
 
 
+def test_worst_case_in_both_orders():
+    print("model: the worst margin is picked whichever order the cases come in")
+    cases = [(52.0, 8e3, 0, 5, False), (44.0, 5e3, 7, 5, True), (61.0, 30e3, 3, 33, False)]
+    assert bench.worst_case(cases)[0] == 44.0
+    assert bench.worst_case(cases[::-1])[0] == 44.0
+    with pytest.raises(bench.BenchError):
+        bench.worst_case([])
+
+
 # Network fit on a synthetic type-II network
 def test_network_fit_recovers_r2_c1_c2():
     print("model: the network fit returns R2, C1, C2 of a synthetic VE/VPOS")
