@@ -35,8 +35,11 @@ module spwm_logic (
   logic set, reset;
 
   // enable and park
-  assign parked = ~(EN & BIAS_OK);
-  assign en_int = ~parked;
+  // The nets that clear or preset a flop are always_comb, which runs once at
+  // time zero. With continuous assignments a clear held from time zero could
+  // pass before the flops wait for it, and leave them unknown.
+  always_comb parked = ~(EN & BIAS_OK);
+  always_comb en_int = ~parked;
   assign PARK = parked;
   assign VCO_EN = en_int;
 
@@ -54,8 +57,8 @@ module spwm_logic (
   assign #1 q_delayed = q;
 `endif
   assign q_edge = q & ~q_delayed;
-  assign clear_b = ~(q_edge | BLANK | parked);
-  assign set_b = ~(q_edge | BLANK);
+  always_comb clear_b = ~(q_edge | BLANK | parked);
+  always_comb set_b = ~(q_edge | BLANK);
 
   // selector flip-flops, D tied high
   always_ff @(posedge CLK or negedge clear_b)
@@ -89,7 +92,7 @@ module spwm_logic (
 
   // set and reset
   assign set = ~CMP & q_clk & q_vco_eff & zc_done;
-  assign reset = (CMP & ~BLANK) | parked;
+  always_comb reset = (CMP & ~BLANK) | parked;
 
   // reset-dominant latch
   // A loop of two NOR gates, as in the transistor view. Synthesis gets kit

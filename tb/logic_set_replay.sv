@@ -3,7 +3,7 @@
 
 module logic_set_replay;
 
-  logic CLK = 1'b0, CKV = 1'b0, FORCE_PWM = 1'b0, EN, BIAS_OK = 1'b1;
+  logic CLK = 1'b0, CKV = 1'b0, FORCE_PWM = 1'b0, EN = 1'b0, BIAS_OK = 1'b1;
   logic CMP, BLANK, ZC;
   logic DIM_P2 = 1'b1, DIM_P1 = 1'b0, DIM_P0 = 1'b1;
   logic ON, LS, PARK, VCO_EN;
@@ -44,11 +44,8 @@ module logic_set_replay;
   end
 
   // pins: EN at 1 us, FORCE_PWM from 24 us, skip 36 to 44 us, no zero crossing from 44 us
-  // EN is driven low shortly after time zero, because a change at time zero
-  // can pass before the flip-flops wait for their clear.
   initial begin
-    #0.5 EN = 1'b0;
-    #999.5 EN = 1'b1;
+    #1000 EN = 1'b1;
     #23000 FORCE_PWM = 1'b1;
     #12000 skip = 1'b1;
     #8000 skip = 1'b0;
