@@ -70,3 +70,14 @@ cases:
 
 clean:
 	rm -rf build
+
+# SystemVerilog logic: self-checking bench around the model, reset test, OpenROAD flow
+.PHONY: logic-bench logic-reset flow
+logic-bench:
+	tclsh tb/run.tcl bench
+
+logic-reset:
+	tclsh tb/run.tcl reset
+
+flow:
+	tclsh flow/run.tcl

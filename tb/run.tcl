@@ -54,7 +54,7 @@ if {$test eq "bench"} {
   puts "logic bench: the model with the RTL, in Icarus"
   set output [simulate logic_bench [list rtl/spwm_logic.sv model/akispwm_model.sv tb/logic_bench.sv]]
   foreach line [split $output \n] {
-    if {[regexp {^\S+: } $line]} {
+    if {[regexp {^[a-z0-9_]+: } $line]} {
       puts $line
     }
   }

@@ -15,6 +15,10 @@ WINDOWS = [("slow", 2e3, 12e3), ("fast", 13e3, 24e3), ("force", 25e3, 36e3),
            ("skip", 36.5e3, 44e3), ("guard", 45e3, 56e3)]
 TOLERANCE_NS = 5.0
 
+# set pulses of each window in the transistor run of logic_set at tt
+# (signoff sim signoff/akispwm.toml logic_set --corner tt --samples 0)
+TRANSISTOR_PULSES = {"slow": 4, "fast": 11, "force": 11, "skip": 0, "guard": 6}
+
 sys.path.insert(0, os.path.join(ROOT, "tb"))
 import spice_to_verilog  # noqa: E402
 
@@ -108,7 +112,7 @@ def test_rtl_matches_transistor_netlist():
               f"netlist {cell_rates[name][0]} sets, {cell_rates[name][1]:.1f} kHz")
     differences = compare_edges(cells, rtl)
     assert not differences, "\n".join(differences)
-    assert sum(count for count, _ in rtl_rates.values()) > 20, "too few sets to compare"
+    assert {name: count for name, (count, _) in rtl_rates.items()} == TRANSISTOR_PULSES
 
 
 def test_synthesis_view_matches_netlist():
