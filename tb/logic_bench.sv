@@ -160,8 +160,8 @@ module logic_case #(
     if (CHECK_SELECTOR && (sets > min_edges + 1 || sets < min_edges - 1)) rate_fails++;
     failures = selector_fails + clock_fails + compare_fails + ccm_fails + enable_fails + select_fails +
                no_set_fails + rate_fails + vpos_fails;
-    $display("%s: code %0d, %0.0f mA, %s: %0d sets, %0.1f kHz (CLK %0d, CKV %0d edges), VPOS error %0.3f %%",
-             NAME, CODE, LOAD * 1e3, mode, sets, rate, clock_edges, vco_edges, worst_error);
+    $display("%s: code %0d, %0.0f mA, %s: %0d sets, %0.1f kHz (CLK %0d, CKV %0d edges), VPOS %0.4f V at the end, worst error %0.3f %%",
+             NAME, CODE, LOAD * 1e3, mode, sets, rate, clock_edges, vco_edges, vpos, worst_error);
     $display("%s: fails: selector %0d, on CLK %0d, VE below VC0 %0d, CCM %0d, EN low %0d, SEL %0d, no load %0d, rate %0d, VPOS %0d",
              NAME, selector_fails, clock_fails, compare_fails, ccm_fails, enable_fails, select_fails,
              no_set_fails, rate_fails, vpos_fails);
