@@ -120,8 +120,10 @@ module logic_case #(
     returned = 1'b0;
   end
 
-  // follow the inductor current down to zero
-  always @(model.il) if (model.il <= 0.0) returned = 1'b1;
+  // follow the inductor current down to zero after the high side
+  // Only the off time counts, because the current is still at zero for a few
+  // ns after each set while the driver turns the PMOS on.
+  always @(model.il) if (ON === 1'b0 && model.il <= 0.0) returned = 1'b1;
 
   // sample the state between the bench's edges
   initial #(SAMPLE_NS / 2) forever begin
