@@ -34,7 +34,7 @@ module spwm_logic (
   logic q_zc, q_t1, q_t2, zc_done;
   logic set, reset;
 
-  // enable and park
+  // park while EN or BIAS_OK is low
   // The nets that clear or preset a flop are always_comb, which runs once at
   // time zero. With continuous assignments a clear held from time zero could
   // pass before the flops wait for it, and leave them unknown.
@@ -60,7 +60,7 @@ module spwm_logic (
   always_comb clear_b = ~(q_edge | BLANK | parked);
   always_comb set_b = ~(q_edge | BLANK);
 
-  // selector flip-flops, D tied high
+  // register an edge of each set clock
   always_ff @(posedge CLK or negedge clear_b)
     if (!clear_b) q_clk <= 1'b0;
     else q_clk <= 1'b1;
@@ -71,7 +71,7 @@ module spwm_logic (
 
   assign q_vco_eff = q_vco | FORCE_PWM;
 
-  // DCM guard: zero crossing seen, or two CLK edges since the set
+  // guard the cycle's end: zero crossing seen, or two CLK edges since the set
   // The ZC flop is preset while parked, so the first cycle after enable can
   // start at once.
   always_ff @(posedge ZC or negedge set_b or negedge en_int)
@@ -90,13 +90,13 @@ module spwm_logic (
 
   assign zc_done = q_zc | q_t2;
 
-  // set and reset
+  // gate set and reset
   assign set = ~CMP & q_clk & q_vco_eff & zc_done;
   always_comb reset = (CMP & ~BLANK) | parked;
 
-  // reset-dominant latch
+  // hold the request in a reset-dominant latch
   // A loop of two NOR gates, as in the transistor view. Synthesis gets kit
-  // cells so that the loop is neither optimised nor flagged as a fault.
+  // cells so that the loop is neither optimised nor flagged as a logic loop.
 `ifdef SYNTHESIS
   (* keep *) sky130_fd_sc_hd__nor2_1 latchq (.A(reset), .B(q_n), .Y(q));
   (* keep *) sky130_fd_sc_hd__nor2_1 latchqn (.A(set), .B(q), .Y(q_n));
@@ -105,12 +105,12 @@ module spwm_logic (
   assign q_n = ~(set | q);
 `endif
 
-  // outputs
+  // drive the switch requests
   // ON is taken from q_n, so it is high while set is high even under reset.
   assign ON = ~q_n;
   assign LS = ~(q | zc_done | parked);
 
-  // DIM_P decoder to one-hot tap select
+  // decode DIM_P to the one-hot tap select
   assign SEL0 = ~DIM_P2 & ~DIM_P1 & ~DIM_P0;
   assign SEL1 = ~DIM_P2 & ~DIM_P1 & DIM_P0;
   assign SEL2 = ~DIM_P2 & DIM_P1 & ~DIM_P0;
