@@ -179,8 +179,8 @@ NUM_CORES cores (nproc when unset). It then reads the router's violation
 count and times the routed design with its extracted parasitics, once with
 the slow Liberty view (ss, -40 C, 1.60 V) and once with the fast one (ff,
 -40 C, 1.95 V), each with a 5 % derate. The script exits non-zero when a
-stage fails or a figure cannot be read. With NUM_CORES=2 the run took 71 s
-(67 s of user CPU).
+stage fails or a figure cannot be read. With NUM_CORES=2 the last run took 80 s
+(80 s of user and 14 s of system CPU).
 
 CLK is constrained at 1000 ns and CKV at 330 ns (3 MHz), and ZC is a clock
 of its own. The three are asynchronous to each other. The other inputs come
