@@ -21,7 +21,11 @@ LOADS_MA = range(5, 51)
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I)
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|failed!|no such vector|simulation\(s\) aborted|"
                      r"undefined parameter|unable to open|not a valid", re.I | re.M)
-VCO_WINDOWS = ((0.20, 1e-6, 8e-6), (0.25, 9e-6, 13e-6), (0.30, 14e-6, 17e-6), (0.35, 18e-6, 20e-6))
+VCO_WINDOWS = ((0.15, 1e-6, 7e-6), (0.20, 8e-6, 14e-6), (0.25, 15e-6, 18e-6), (0.30, 19e-6, 21e-6), (0.35, 21.5e-6, 23e-6))
+VCO_FIT_HZ = 2e6
+
+
+RUNNING = []
 
 
 class BenchError(Exception):
@@ -52,20 +56,29 @@ def start_deck(name, folder, parameters=None):
     os.makedirs(folder, exist_ok=True)
     path = wrap_deck(name, folder, parameters)
     log = open(os.path.join(folder, name.replace(".sp", ".log")), "w")
-    return subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
+    process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    RUNNING.append(process)
+    return process, log
 
 
 def finish_deck(name, job):
     """Wait for a deck and return its printed figures; any ngspice failure raises."""
     process, log = job
-    code = process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log.close()
-    with open(log.name) as handle:
+    say(f"{name} took {usage.ru_utime + usage.ru_stime:.1f} CPU s")
+    return read_log(name, log.name, process.returncode)
+
+
+def read_log(name, path, code):
+    """The figures that a deck printed as name = number, unless its log shows a failure."""
+    with open(path) as handle:
         text = handle.read()
     bad = FAILURE.search(text)
     if code != 0 or bad:
         found = bad.group(0).strip() if bad else f"exit code {code}"
-        raise BenchError(f"{name} failed ({found}); see {log.name}")
+        raise BenchError(f"{name} failed ({found}); see {path}")
     values = {}
     for line in text.split("\n"):
         match = NUMBER.match(line)
@@ -103,7 +116,13 @@ def vco_fit(path):
             say(f"VCO at VE - VC0 = {above:.3f} V: {len(inside)} edges, left out of the fit")
     if len(points) < 2:
         raise BenchError("the VCO ran at fewer than two of its levels")
-    above, frequency = np.array(points).T
+
+    # Fit the square law below 2 MHz, where it sets the rate and gm
+    # Above that the ring saturates, and the clock has taken over at 1 MHz.
+    points.sort()
+    below = [point for point in points if point[1] <= VCO_FIT_HZ]
+    chosen = below if len(below) >= 2 else points[:2]
+    above, frequency = np.array(chosen).T
     slope, intercept = np.polyfit(above, np.sqrt(frequency), 1)
     if slope <= 0:
         raise BenchError("the VCO frequency does not rise with VE")
@@ -260,7 +279,7 @@ def main():
     worst = None
     rtop, fits = {}, []
     for code in CODES:
-        frequency, compensator, amplifier = read_ac(os.path.join(folder, "ea", f"ea_ac_{code}.txt"))
+        frequency, compensator, amplifier = read_ac(os.path.join(folder, "ea", f"ea_ac_{code}"))
         vpos = 2.0 + 0.1 * code
         with open(os.path.join(folder, "ea", "model_ea.log")) as handle:
             found = re.search(rf"^rtop_{code} = (\S+)", handle.read(), re.M)
@@ -354,3 +373,7 @@ if __name__ == "__main__":
     except (BenchError, WaveError, plant.LoopError, subprocess.CalledProcessError, OSError) as failure:
         print(f"model: failed: {failure}", file=sys.stderr, flush=True)
         sys.exit(1)
+    finally:
+        for process in RUNNING:
+            if process.poll() is None:
+                process.kill()
