@@ -160,9 +160,9 @@ VE at or below VC0, a set before the inductor current has returned to zero, a
 set at no load with FORCE_PWM while VPOS is above its target, ON, LS, PARK or
 VCO_EN wrong while EN is low (also for 20 us in the middle of the code 5
 run), SEL not one-hot at the code, and VPOS more than 3 % from the code
-over the last 100 us. In the last run, SPWM at 5 mA set 25 times in 100 us
-(248.8 kHz, 25 CKV edges), SPWM at 50 mA followed CLK at 1000.0 kHz, and the
-worst VPOS error over codes 0 to 7 at 20 mA was 0.094 %.
+over the last 100 us. In the last run of the bench, SPWM at 5 mA set 25
+times in 100 us (248.8 kHz, 25 CKV edges), SPWM at 50 mA followed CLK at
+1000.0 kHz, and the worst VPOS error over codes 0 to 7 at 20 mA was 0.093 %.
 
 The reset test (tb/logic_reset.sv) starts with every input, register and
 latch unknown, drives the inputs, holds EN low for 100 ns and then runs six
