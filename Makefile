@@ -84,3 +84,14 @@ clean:
 .PHONY: model
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# SystemVerilog logic: self-checking bench around the model, reset test, OpenROAD flow
+.PHONY: logic-bench logic-reset flow
+logic-bench:
+	tclsh tb/run.tcl bench
+
+logic-reset:
+	tclsh tb/run.tcl reset
+
+flow:
+	tclsh flow/run.tcl
