@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/akispwm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck crossings test pytest signoff cases review sweep sweep-corners clean
+.PHONY: all converter converter-vpos converter-load50 converter-load5 layout picture opcheck crossings test pytest signoff cases review sweep sweep-corners record-sweep clean
 
 all:
 	$(MAKE) --no-print-directory -j3 --output-sync=target converter
@@ -67,10 +67,18 @@ SWEEP_SIM = $(SIGNOFF) sim $(REVIEW) sweep --samples 0 -j $(SWEEP_JOBS)
 sweep: layout
 	$(SWEEP_SIM) --corner tt --at dim=0,1,2,3,4,5,6,7 --at load_ma=5,10,20,35,50 --at force=0 --out build/sweep_tt
 
+# A run that does not settle makes signoff sim exit 1; the other corners still run,
+# and the target fails at the end.
 sweep-corners: layout
-	$(SWEEP_SIM) --corner ss_cold --at dim=5 --at load_ma=5,20,50 --at force=0 --out build/sweep_ss_cold
-	$(SWEEP_SIM) --corner ff_hot --at dim=5 --at load_ma=5,20,50 --at force=0 --out build/sweep_ff_hot
-	for corner in tt ss_cold ff_hot; do $(SWEEP_SIM) --corner $$corner --at dim=5 --at load_ma=5 --at force=1 --out build/sweep_forced_$$corner || exit 1; done
+	status=0; \
+	for corner in ss_cold ff_hot; do $(SWEEP_SIM) --corner $$corner --at dim=5 --at load_ma=5,20,50 --at force=0 --out build/sweep_$$corner || status=1; done; \
+	for corner in tt ss_cold ff_hot; do $(SWEEP_SIM) --corner $$corner --at dim=5 --at load_ma=5 --at force=1 --out build/sweep_forced_$$corner || status=1; done; \
+	exit $$status
+
+# doc/data/sweep.csv from the sweep folders, then the datasheet's plots
+record-sweep:
+	$(PYTHON) scripts/record_sweep.py doc/data/sweep.csv build/sweep_*
+	$(PYTHON) scripts/plots.py
 
 # regenerate the synthetic measurement cases
 cases:
@@ -83,7 +91,7 @@ clean:
 # model bench at one corner (make model CORNER=ss_cold): block fits, loop margin, load step, agreement
 .PHONY: model
 model: layout
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 # SystemVerilog logic: self-checking bench around the model, reset test, OpenROAD flow
 .PHONY: logic-bench logic-reset flow

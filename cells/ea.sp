@@ -38,9 +38,11 @@ XCC n1 nz sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XRZ nz VE VSS sky130_fd_pr__res_high_po w=0.35 l=7.5
 
 * Type-II network
-* R2 1.5 Mohm with C1 25 pF puts the zero at 4.2 kHz, C2 0.5 pF the pole at 210 kHz.
+* R2 1.5 Mohm with C1 31 pF puts the zero at 3.4 kHz, C2 0.5 pF the pole at 210 kHz.
+* C1 keeps the zero below the 5 kHz light-load crossover at ff_hot, where
+* R2 and C1 both run low.
 XR2 VE nr VSS sky130_fd_pr__res_high_po w=0.35 l=1540
-XC1 nr cf sky130_fd_pr__cap_mim_m3_1 w=112 l=112
+XC1 nr cf sky130_fd_pr__cap_mim_m3_1 w=125 l=125
 XC2 VE FB sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * Precharge C1 while parked

@@ -295,8 +295,12 @@ load, because the bias cell gives 3.65 uA there. At the corner's 3.3 V the
 averaged plant, with the comparator and driver delays, still has its pole in
 the left half plane at every code at 5 and 50 mA (7.0 Hz at the lowest).
 
-The planted fault ``tests/faults/ea_network_c1.patch`` halves C1 in the
-EA's network. FAULT_FIGURES
+The planted fault ``tests/faults/ea_network_c1.patch`` draws C1 of the
+EA's network 112 by 56 um instead of 112 um square, so C1 is halved and the
+zero moves up by two. The model bench on the patched copy at tt fitted C1 at
+13.1 pF and printed pm_deg = 34.5 deg at code 7, 5 mA, FORCE_PWM, with the
+crossover at 6.47 kHz (48.7 deg and 5.21 kHz without the patch), so the
+fault fails loop_pm.
 
 Notes
 -----
