@@ -659,3 +659,46 @@ ZC pulse ended before the ZC flop latched in zcd_trip
    zc_clocked reads 1 at ss_cold, tt and ff_hot, with the low side turned off
    at -4.7, +0.27 and +3.4 mA (signoff sim signoff/akispwm.toml zcd_trip
    --corner ss_cold,tt,ff_hot).
+
+Model and loop margin
+---------------------
+
+Loop margin short at ff_hot with FORCE_PWM
+   The model bench read pm_deg = 43.5 deg at ff_hot (code 7, 5 mA,
+   FORCE_PWM, crossover 5.27 kHz) against the specification's 45 deg, with
+   48.7 deg at tt and 53.4 deg at ss_cold. At ff_hot R2 and C1 both run low
+   (1.37 Mohm and 23.0 pF from the EA's AC), so the network's zero rises to
+   about 5 kHz, just under the crossover, and returns little phase. C1 is
+   now 31 pF (125 um square, zero at 3.4 kHz at tt), and the same bench at
+   ff_hot reads 48.1 deg at 4.93 kHz. The larger C1 lengthens the loop's
+   slow root from about 38 to 47 us. With it, load5 at ss_cold settled
+   (drift 0.17 mV, 91.40 % and 287 kHz as before) and the vpos runs at
+   code 0 at three corners and on the mismatch samples settled with drifts
+   of 0.10 to 0.23 mV.
+
+VCO fit dropped the slow levels at ff_hot
+   The model bench fits the VCO law from five VE levels and counted a level
+   only with three CKV edges inside its window. At ff_hot the two lowest
+   levels run below 100 kHz and gave two edges, so the fit had too few
+   points and the bench stopped. The frequency is now taken from two edges.
+
+Logic bench read a return to zero at turn-on
+   The bench around the model marked the inductor current as returned to
+   zero whenever it read zero, which it also does for a few ns after each
+   set while the driver turns the PMOS on. Every set then looked like a
+   set after a zero crossing. The bench now counts a return to zero only
+   while ON is low.
+
+Model's converter run stopped on a missing parameter
+   The steady-state decks gained a first-pass parameter for the sweep, and
+   the model bench's own converter deck, written beside them, did not
+   define it, so ngspice stopped on an undefined parameter. The deck now
+   sets first_pass = 0, as the vpos deck does.
+
+Logic bench read a set cut off by EN as CCM
+   With C1 at 31 pF in the model, the code 5 case of the logic bench set at
+   59.998 us, and EN fell at 60 us before the PMOS turned on. The inductor
+   current never left its rest level, so the bench never saw it return to
+   zero and counted the first set after EN rose again as a set in CCM
+   (failures = 1). The bench now takes a cycle whose current never rose
+   above 1 uA as returned, and the case passes with no other change.

@@ -230,7 +230,9 @@ change (the CI run).
        constant, so corner and mismatch runs did not settle.
      - serious
      - C1 25 pF (zero 4.2 kHz, hand margin about 50 degrees at 5 mA, see the
-       loop compensation document). The benches start enabled in the state
+       loop compensation document), later 31 pF (zero 3.4 kHz) for the
+       light-load margin at ff_hot that the model bench found (design notes,
+       Loop margin short at ff_hot with FORCE_PWM). The benches start enabled in the state
        between two cycles, with VPOS and VE per corner and code from runs at
        that corner, and VE held through the operating point at the run's own
        VC0 plus the corner's step, and VPOS at the run's own EA balance plus

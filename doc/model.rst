@@ -180,9 +180,9 @@ transistor, has not settled.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/akispwm.toml model --corner C
---samples 0`` at each corner, run one corner at a time on a shared 8-core
-machine. The block parameters and the transistor efficiency come from the
+The figures below come from ``make model CORNER=C`` (``signoff sim
+signoff/akispwm.toml model --corner C --samples 0``) at each corner with C1
+at 31 pF, run on an 8-core machine shared with seven other ngspice runs. The block parameters and the transistor efficiency come from the
 schematic, with the sense core from its extracted layout; the margin comes
 from the averaged plant on the transistor AC of the EA; the undershoot and
 the model's efficiency come from the real-number model.
@@ -195,28 +195,28 @@ the model's efficiency come from the real-number model.
      - ss_cold
      - ff_hot
    * - Worst loop margin (pm_deg)
-     - 48.7 deg
      - 53.4 deg
-     - 43.5 deg
+     - 58.0 deg
+     - 48.1 deg
    * - Case, crossover
-     - code 7, 5 mA, FORCE_PWM, 5.21 kHz
-     - code 7, 5 mA, FORCE_PWM, 5.27 kHz
-     - code 7, 5 mA, FORCE_PWM, 5.27 kHz
+     - code 7, 5 mA, FORCE_PWM, 4.94 kHz
+     - code 7, 5 mA, FORCE_PWM, 5.05 kHz
+     - code 7, 5 mA, FORCE_PWM, 4.93 kHz
    * - Worst margin in SPWM
-     - 50.7 deg (code 0, 5 mA)
-     - 54.0 deg
-     - 46.6 deg (code 0, 5 mA)
+     - 54.4 deg
+     - 58.1 deg
+     - 50.9 deg
    * - Lowest plant pole, codes 0 to 7 at 5 and 50 mA
      - 23.4 Hz
      - 7.0 Hz
      - 31.6 Hz
    * - Undershoot, 5 to 50 mA in 1 us, code 5 (model)
-     - 1.37 %
-     - 1.43 %
-     - 1.38 %
+     - 1.45 %
+     - 1.45 %
+     - 1.46 %
    * - Efficiency at 20 mA, code 5, model / transistors
      - 93.18 / 92.89 %
-     - 94.32 / 93.65 %
+     - 94.32 / 93.66 %
      - 91.39 / 90.95 %
    * - eff20_delta_pts
      - 0.29
@@ -226,16 +226,21 @@ the model's efficiency come from the real-number model.
      - 735 / 686 kHz
      - 725 / 677 kHz
      - 735 / 624 kHz
-   * - CPU time of the bench (converter run)
-     - 277 s (187 s)
-     - 322 s (232 s)
-     - 301 s (198 s)
+   * - Elapsed time of the converter run, one thread
+     - 297 s
+     - 295 s
+     - 173 s
 
-At ff_hot the margin misses the specification's 45 degrees with FORCE_PWM at
-5 mA and code 7. There the crossover (5.3 kHz) lies just below the network's
-zero, which the low-resistance and low-capacitance corner moves up to about
-5 kHz, so the network returns little phase. In SPWM the same corner keeps
-46.6 degrees.
+The bench's block decks run beside its converter run, so the bench takes
+about as long as that run. The margin is lowest with FORCE_PWM at 5 mA and
+code 7 at every corner, where the crossover lies near 5 kHz. With C1 at
+25 pF the same bench read 48.7, 53.4 and 43.5 deg, so the margin missed the
+specification's 45 degrees at ff_hot, where R2 and C1 both run low and the
+network's zero rose to about 5 kHz. C1 is now 31 pF (design notes, Loop
+margin short at ff_hot with FORCE_PWM). The model runs at a higher switching
+frequency than the transistors at 20 mA (by 7 % at tt and 18 % at ff_hot),
+while its efficiency agrees within 0.7 points. The cause of the frequency
+difference has not been traced.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -281,9 +286,9 @@ zero, which the low-resistance and low-capacitance corner moves up to about
      - 72.4 dB, 7.3 MHz
      - 70.5 dB, 12.4 MHz
    * - R2, C1, C2
-     - 1.48 Mohm, 26.2 pF, 0.62 pF
-     - 1.50 Mohm, 31.1 pF, 0.75 pF
-     - 1.37 Mohm, 23.0 pF, 0.54 pF
+     - 1.48 Mohm, 32.7 pF, 0.63 pF
+     - 1.50 Mohm, 38.8 pF, 0.76 pF
+     - 1.37 Mohm, 28.7 pF, 0.54 pF
    * - R_LADDER
      - 1.02 Mohm
      - 1.11 Mohm
@@ -296,10 +301,10 @@ averaged plant, with the comparator and driver delays, still has its pole in
 the left half plane at every code at 5 and 50 mA (7.0 Hz at the lowest).
 
 The planted fault ``tests/faults/ea_network_c1.patch`` draws C1 of the
-EA's network 112 by 56 um instead of 112 um square, so C1 is halved and the
+EA's network 125 by 62.5 um instead of 125 um square, so C1 is halved and the
 zero moves up by two. The model bench on the patched copy at tt fitted C1 at
-13.1 pF and printed pm_deg = 34.5 deg at code 7, 5 mA, FORCE_PWM, with the
-crossover at 6.47 kHz (48.7 deg and 5.21 kHz without the patch), so the
+16.3 pF and printed pm_deg = 38.8 deg at code 7, 5 mA, FORCE_PWM, with the
+crossover at 6.00 kHz (53.4 deg and 4.94 kHz without the patch), so the
 fault fails loop_pm.
 
 Notes

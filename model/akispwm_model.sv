@@ -46,7 +46,7 @@ module akispwm_model #(
   parameter real A0 = 3000.0,
   parameter real GBW = 7e6,
   parameter real R2 = 1.5e6,
-  parameter real C1 = 25e-12,
+  parameter real C1 = 31.25e-12,
   parameter real C2 = 0.5e-12,
   parameter real R_LADDER = 1.0e6,
   parameter real TAP = 1.2,

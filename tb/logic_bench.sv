@@ -52,7 +52,7 @@ module logic_case #(
   integer sets = 0, clock_edges = 0, vco_edges = 0;
   real first_set = -1.0, last_set = -1.0, last_clock = -1.0e9;
   bit clock_seen = 1'b0, vco_seen = 1'b0, returned = 1'b1, enabled_once = 1'b0;
-  real worst_error = 0.0, worst_current = -1.0;
+  real worst_error = 0.0, worst_current = -1.0, cycle_peak = 0.0;
 
   function automatic bit measuring();
     return $realtime >= MEASURE_FROM && $realtime < STOP;
@@ -118,12 +118,19 @@ module logic_case #(
     clock_seen = 1'b0;
     vco_seen = 1'b0;
     returned = 1'b0;
+    cycle_peak = 0.0;
   end
 
   // follow the inductor current down to zero after the high side
   // Only the off time counts, because the current is still at zero for a few
   // ns after each set while the driver turns the PMOS on.
-  always @(model.il) if (ON === 1'b0 && model.il <= 0.0) returned = 1'b1;
+  always @(model.il) begin
+    if (model.il > cycle_peak) cycle_peak = model.il;
+    if (ON === 1'b0 && model.il <= 0.0) returned = 1'b1;
+  end
+
+  // a set cut off by EN before the PMOS conducted leaves no current to return
+  always @(negedge ON) if (cycle_peak < 1e-6) returned = 1'b1;
 
   // sample the state between the bench's edges
   initial #(SAMPLE_NS / 2) forever begin
