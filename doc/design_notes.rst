@@ -673,8 +673,8 @@ Loop margin short at ff_hot with FORCE_PWM
    ff_hot reads 48.1 deg at 4.93 kHz. The larger C1 lengthens the loop's
    slow root from about 38 to 47 us. With it, load5 at ss_cold settled
    (drift 0.17 mV, 91.40 % and 287 kHz as before) and the vpos runs at
-   code 0 at three corners and on the mismatch samples settled with drifts
-   of 0.10 to 0.23 mV.
+   code 0 at three corners and on the eight mismatch samples settled with
+   drifts of 0.05 to 0.23 mV.
 
 VCO fit dropped the slow levels at ff_hot
    The model bench fits the VCO law from five VE levels and counted a level

@@ -56,8 +56,12 @@ First review (R1 to R11)
        most 4.5 mV and a final error of at most 0.20 %. Met. The earlier
        misses (a ratio of 1.20 at ss_cold and 20 mA, 2.19 at ff_hot and
        35 mA, no figure at ff_hot and 5 or 20 mA) came from decks that
-       started VE and VPOS at tt levels. The model sweep of the loop margin
-       is not built yet (row loop_pm pending).
+       started VE and VPOS at tt levels. These runs were made with C1 at
+       25 pF and have not been repeated at 31 pF. Row loop_pm (model bench,
+       worst margin over 5 to 50 mA in 1 mA steps, every code, SPWM and
+       FORCE_PWM, EA and network from transistor AC): 53.4 / 58.0 / 48.1 deg
+       at tt / ss_cold / ff_hot, each at code 7, 5 mA, FORCE_PWM, met
+       (43.5 deg at ff_hot with C1 at 25 pF, see the design notes).
    * - R4
      - At codes 6 and 7 from 3.3 V and 50 mA the conduction time passes the
        1 us period, so the converter would enter CCM and double its period.
@@ -80,8 +84,11 @@ First review (R1 to R11)
      - serious
      - Ramp of 0.14 A/us nominal, at least 0.105 A/us at every corner.
      - Rows ramp_slope_min and ramp_slope_max (bench ramp_slope).
-       tt 0.141 A/us, met. The plant pole is printed by the model, not built
-       yet.
+       tt 0.141 A/us, met. The model bench prints the lowest plant pole over
+       the codes at 5 and 50 mA with the fitted ramp: 23.4 / 7.0 / 31.6 Hz
+       at tt / ss_cold / ff_hot, in the left half plane at every corner,
+       although the bias cell gives a ramp of 0.076 A/us at ss_cold (model
+       document).
    * - R6
      - With FORCE_PWM and no load every CLK edge gives a pulse as long as the
        blanking time, which pumps VPOS up.
@@ -182,7 +189,10 @@ Second review (C1 to C3)
      - fsw_error_pct and vpos_error_pct are absolute. The model's
        eff20_delta_pts must be absolute too.
      - pytest test_frequency_error_both_signs (800 kHz and 1.2 MHz both give
-       20 %) and test_vpos_error_both_signs: pass. The model is not built.
+       20 %) and test_vpos_error_both_signs: pass. The model bench prints
+       eff20_delta_pts as an absolute difference (0.29 / 0.66 / 0.44 points
+       at tt / ss_cold / ff_hot, the model above the transistors at every
+       corner).
    * - C2
      - At code 0, VBAT 4.2 V and 50 mA the turn-off delay lowers VE - VC0 to
        about 0.24 V, where the VCO runs below 1 MHz and sets the frequency.

@@ -156,13 +156,17 @@ failure for a set without an edge of both clocks since the last set (SPWM at
 5 and 50 mA), a set count that differs by more than one from the slower
 clock's edges, a set more than 10 ns after a CLK edge (FORCE_PWM, and
 SPWM at 50 mA once settled), a 50 mA rate outside 2 % of 1 MHz, a set with
-VE at or below VC0, a set before the inductor current has returned to zero, a
+VE at or below VC0, a set before the inductor current has returned to zero
+(a set that EN cut off before the current rose above 1 uA leaves nothing to
+return), a
 set at no load with FORCE_PWM while VPOS is above its target, ON, LS, PARK or
 VCO_EN wrong while EN is low (also for 20 us in the middle of the code 5
 run), SEL not one-hot at the code, and VPOS more than 3 % from the code
-over the last 100 us. In the last run of the bench, SPWM at 5 mA set 25
-times in 100 us (248.8 kHz, 25 CKV edges), SPWM at 50 mA followed CLK at
-1000.0 kHz, and the worst VPOS error over codes 0 to 7 at 20 mA was 0.093 %.
+over the last 100 us. In the last run of the bench (``signoff sim
+signoff/akispwm.toml logic_bench``, model defaults with C1 at 31 pF), SPWM at
+5 mA set 25 times in 100 us (249.3 kHz, 25 CKV edges), SPWM at 50 mA
+followed CLK at 1000.0 kHz, and the worst VPOS error over codes 0 to 7 at
+20 mA was 0.153 % (code 5, after EN returns).
 
 The reset test (tb/logic_reset.sv) starts with every input, register and
 latch unknown, drives the inputs, holds EN low for 100 ns and then runs six

@@ -69,9 +69,11 @@ each corner (see the model document, section Results):
      - Worst margin
      - Case, crossover
    * - tt
-     - TT_PM
+     - 53.4 degrees
+     - code 7, 5 mA, FORCE_PWM, 4.94 kHz
    * - ss_cold
-     - SS_PM
+     - 58.0 degrees
+     - code 7, 5 mA, FORCE_PWM, 5.05 kHz
    * - ff_hot
      - 48.1 degrees
      - code 7, 5 mA, FORCE_PWM, 4.93 kHz

@@ -560,8 +560,46 @@ three review runs on the machine's other cores, took 233 CPU minutes and
 121.6 minutes. Its load5 runs, unchanged since, took 4.0 minutes against 3.2
 here, so about a fifth of that run's cost came from sharing the machine.
 
-The review benches (``make review``), the sweep (``make sweep``) and the
-crossings (``make crossings``) are not part of CI.
+The review benches (``make review``), the sweep (``make sweep`` and ``make
+sweep-corners``) and the crossings (``make crossings``) are not part of CI.
+The 49 sweep runs took 3.3 to 15.2 elapsed minutes each (doc/data/sweep.csv,
+column elapsed_min), with six to eight runs sharing the 8-core machine.
+
+Model, logic and flow
+---------------------
+
+The command benches were timed with ``/usr/bin/time -v`` around ``signoff
+sim`` at tt, on the 8-core machine with no other run on it. CPU time is user
+and system time of the bench and its children.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU minutes a run
+     - Elapsed minutes a run
+   * - model (block decks beside a 20 us converter run at 20 mA)
+     - 3 corners, and the C1 network fault
+     - 3.7
+     - 2.6
+   * - flow (OpenROAD, sky130hd)
+     - 1
+     - 1.1
+     - 1.1
+   * - logic_bench (Icarus)
+     - 1, and the selector fault
+     - 0.5
+     - 0.5
+   * - logic_reset (Icarus)
+     - 1
+     - 0.1
+     - 0.1
+
+The model bench runs its block decks while its converter run goes on, so it
+takes two cores for part of its run. These benches add about 17 CPU minutes
+to the 2-core estimate of 170 CPU minutes above when the network fault is
+simulated at one corner, and about 24 when it is simulated at all three.
 
 Review benches
 --------------

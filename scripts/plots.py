@@ -71,10 +71,13 @@ def loop_plot():
     for corner in CORNERS:
         path = model_file(corner, "loop_gain.csv")
         rows = read_csv(path)
+        # keep the band around the crossover, below the switching frequency
+        rows = [row for row in rows if float(row["frequency_hz"]) <= 300e3]
         frequency = [float(row["frequency_hz"]) for row in rows]
         gain.semilogx(frequency, [float(row["gain_db"]) for row in rows], label=corner)
         phase.semilogx(frequency, [float(row["phase_deg"]) for row in rows], label=corner)
     gain.axhline(0, color="black", linewidth=0.8)
+    phase.axhline(-180, color="black", linewidth=0.8)
     gain.set_ylabel("Loop gain (dB)")
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")

@@ -1,0 +1,450 @@
+akispwm datasheet
+=================
+
+akispwm is a synchronous peak current-mode buck converter for the positive
+panel rail (VPOS) of a wearable AMOLED display driver, on SKY130 (sky130A).
+It runs from one Li-ion cell through an external 4.7 uH inductor into 10 uF
+and regulates VPOS from 2.0 to 2.7 V in 0.1 V steps. From 5 to 50 mA the
+inductor current returns to zero every cycle (DCM). The set clock is the
+slower of the 1 MHz input clock and a ring VCO driven by the error voltage,
+so the switching frequency falls with the load (set-time variable PWM,
+SPWM), and FORCE_PWM selects the fixed clock alone. The efficiency stays
+above 87 % from 5 to 50 mA at every corner.
+
+Every figure below names the run that made it and whether it comes from the
+schematic, the extracted layout or the real-number model. Transistor figures
+are ngspice runs of the schematic with the sense core (isense_core) from its
+extracted layout.
+
+Features
+--------
+
+* VBAT 3.3 to 4.2 V, VPOS 2.0 to 2.7 V set by DIM_P[2:0], 5 to 50 mA in DCM
+* 87.3 to 94.6 % efficiency from 5 to 50 mA (every code at tt, code 5 at
+  ss_cold and ff_hot)
+* 240 to 290 kHz at 5 mA in SPWM, the 1 MHz clock at 50 mA
+* Output ripple under 3 mV with 10 uF
+* Peak current-mode control with slope compensation and a type-II error
+  amplifier, phase margin at least 48 degrees (model)
+* Zero-current detection and a DCM guard, so the converter never enters CCM
+* Two-step gate drive through an on-chip reservoir
+* 162 uA controller quiescent current at tt
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Function
+   * - VBAT
+     - supply
+     - battery, 3.3 to 4.2 V; power stage, drivers and sense amplifier
+   * - PGND
+     - supply
+     - power ground of the low-side switch
+   * - VDD
+     - supply
+     - 1.8 V core rail for the controller
+   * - VSS
+     - supply
+     - core ground; VSS and PGND must meet outside the cell
+   * - SW
+     - inout
+     - switch node, to the inductor
+   * - VPOS
+     - input
+     - output sense for the feedback ladder
+   * - VREF
+     - input
+     - 1.2 V reference, no DC load
+   * - CLK
+     - input
+     - 1 MHz set clock
+   * - DIM_P2, DIM_P1, DIM_P0
+     - input
+     - VPOS = 2.0 V + 0.1 V x code
+   * - FORCE_PWM
+     - input
+     - 1 selects the fixed clock alone
+   * - EN
+     - input
+     - 0 holds both switches off, the VCO stopped and VE parked
+
+Operating conditions
+--------------------
+
+The converter is simulated at three corners. The board around it is the one
+of the benches: a battery of 0.15 ohm with 10 uF at the pin, the inductor
+with 0.2 ohm DCR and 590 ohm core loss across it, and the output capacitor
+with 10 mohm ESR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - VBAT
+   * - tt
+     - typical
+     - 1.8 V
+     - 25 C
+     - 3.6 V
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -40 C
+     - 3.3 V
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 85 C
+     - 4.2 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Battery voltage VBAT
+     - 3.3 to 4.2 V
+   * - Core rail VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Load current
+     - 5 to 50 mA
+   * - Inductor
+     - 4.7 uH
+   * - Output capacitor
+     - 10 uF
+
+At ff_hot the core rail is 1.98 V, 30 mV above the 1.95 V range of the 1.8 V
+devices. The corner is part of the specification, so the devices are
+simulated there as they are.
+
+Electrical characteristics
+--------------------------
+
+The transistor figures come from the sign-off run that CI makes
+(``signoff run signoff/akispwm.toml``, schematic with the extracted sense
+core), at code 5 (2.5 V) unless stated. A limit is the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VPOS error
+     - 20 mA, codes 0 to 7
+     - at most 3 %
+     - 0.003 to 0.127 %
+     - 0.010 to 0.163 %
+     - 0.006 to 0.174 %
+   * - VPOS error under mismatch
+     - 20 mA, code 0, 8 samples at tt
+     - at most 3 %
+     - 0.025 to 0.225 %
+     -
+     -
+   * - Efficiency
+     - 50 mA
+     - at least 75 %
+     - 93.9 %
+     - 94.6 %
+     - 92.3 %
+   * - Efficiency
+     - 20 mA
+     -
+     - 92.9 %
+     - 93.7 %
+     - 90.9 %
+   * - Efficiency, SPWM
+     - 5 mA
+     - at least 65 % (stretch 70 %)
+     - 90.4 %
+     - 91.4 %
+     - 87.4 %
+   * - Efficiency, FORCE_PWM
+     - 5 mA
+     - reported
+     - 84.5 %
+     - 83.7 %
+     - 82.8 %
+   * - Switching frequency error
+     - 50 mA, against CLK
+     - at most 2 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - Switching frequency, SPWM
+     - 5 mA
+     - 200 to 500 kHz
+     - 270 kHz
+     - 287 kHz
+     - 240 kHz
+   * - Output ripple
+     - 50 mA
+     - below 5 mV
+     - 2.37 mV
+     - 2.11 mV
+     - 2.93 mV
+   * - Quiescent current, VDD and VBAT
+     - not switching
+     - at most 500 uA
+     - 162 uA
+     -
+     -
+   * - Switch on-resistance, PMOS / NMOS
+     - driven through the driver
+     - at most 0.45 / 0.35 ohm
+     - 0.469 / 0.315 ohm
+     - 0.434 / 0.279 ohm
+     - 0.464 / 0.334 ohm
+   * - Gate energy per cycle
+     - drawn from VBAT by the driver
+     - at most 0.5 nJ at ff_hot
+     -
+     -
+     - 0.481 nJ
+   * - Bias settling after VDD at 90 %
+     -
+     - at most 20 us
+     - 0 us
+     - 0 us
+     - 0 us
+
+The PMOS on-resistance misses its limit at tt and ff_hot after three
+recorded attempts (design notes, PMOS on-resistance still over its limit);
+the converter rows above are met with it.
+
+Loop and load step (model)
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from the model bench (``make model CORNER=C``). The
+margin is that of the averaged current-mode plant with the error amplifier
+and its network from transistor AC at the corner, the worst over 5 to 50 mA,
+every code, SPWM and FORCE_PWM. The load step and the efficiency are those
+of the real-number model, with its parameters fitted from transistor block
+runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Loop phase margin
+     - worst case: code 7, 5 mA, FORCE_PWM
+     - at least 45 deg
+     - 53.4 deg
+     - 58.0 deg
+     - 48.1 deg
+   * - Crossover
+     - same case
+     -
+     - 4.94 kHz
+     - 5.05 kHz
+     - 4.93 kHz
+   * - Undershoot
+     - 5 to 50 mA in 1 us, code 5
+     - below 2 % (stretch)
+     - 1.45 %
+     - 1.45 %
+     - 1.46 %
+   * - Efficiency, model against transistors
+     - 20 mA, code 5
+     - within 3 points
+     - 0.29
+     - 0.66
+     - 0.44
+
+.. image:: loop_gain.png
+   :alt: Loop gain and phase of the worst case at each corner (model)
+
+.. image:: load_step.png
+   :alt: VPOS on a 5 to 50 mA load step at code 5 (model)
+
+Efficiency over load and code
+-----------------------------
+
+``make sweep`` runs every code at 5, 10, 20, 35 and 50 mA at tt, and
+``make sweep-corners`` adds code 5 at 5, 20 and 50 mA at ss_cold and ff_hot
+and 5 mA with FORCE_PWM at every corner. ``make record-sweep`` collects the
+runs into doc/data/sweep.csv and draws the plots below. The sweep was run on
+the schematic with C1 of the error amplifier at 25 pF, before it became
+31 pF. C1 carries no DC current, so it does not move the settled operating
+point. Two runs repeated with 31 pF agree: code 0 at 20 mA at tt reads
+90.88 % at 628.1 kHz (90.89 % at 628.8 kHz in the sweep), and code 5 at
+5 mA at ss_cold 91.40 % at 287.0 kHz (91.41 % at 286.5 kHz). 48 of the 49 runs settled. At ss_cold, code 5 and 50 mA the run
+drifts 0.559 mV across its last ten periods (at most 0.5 mV) and gives no
+figure; it reads 94.55 % with VPOS 0.86 % low, and stands on the pending
+list.
+
+.. list-table:: Efficiency at tt, SPWM (schematic, make sweep)
+   :header-rows: 1
+
+   * - Code (VPOS)
+     - 5 mA
+     - 10 mA
+     - 20 mA
+     - 35 mA
+     - 50 mA
+   * - 0 (2.0 V)
+     - 87.9 %
+     - 89.7 %
+     - 90.9 %
+     - 91.5 %
+     - 92.0 %
+   * - 1 (2.1 V)
+     - 88.4 %
+     - 90.2 %
+     - 91.3 %
+     - 91.9 %
+     - 92.4 %
+   * - 2 (2.2 V)
+     - 89.0 %
+     - 90.7 %
+     - 91.7 %
+     - 92.3 %
+     - 92.8 %
+   * - 3 (2.3 V)
+     - 89.4 %
+     - 91.1 %
+     - 92.1 %
+     - 92.7 %
+     - 93.2 %
+   * - 4 (2.4 V)
+     - 89.9 %
+     - 91.5 %
+     - 92.5 %
+     - 93.1 %
+     - 93.5 %
+   * - 5 (2.5 V)
+     - 90.4 %
+     - 91.9 %
+     - 92.9 %
+     - 93.4 %
+     - 93.9 %
+   * - 6 (2.6 V)
+     - 90.8 %
+     - 92.4 %
+     - 93.3 %
+     - 93.8 %
+     - 94.3 %
+   * - 7 (2.7 V)
+     - 91.2 %
+     - 92.7 %
+     - 93.7 %
+     - 94.2 %
+     - 94.6 %
+
+.. image:: efficiency.png
+   :alt: Efficiency against load, every code at tt and code 5 at ss_cold and ff_hot
+
+.. image:: frequency.png
+   :alt: Switching frequency against load, every code at tt and code 5 at ss_cold and ff_hot
+
+The switching frequency at tt rises from 244 to 279 kHz at 5 mA and from
+629 to 714 kHz at 20 mA from code 0 to code 7, and reaches the 1 MHz clock
+at 35 mA from code 6 up and at 50 mA at every code.
+
+SPWM against FORCE_PWM at 5 mA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Code 5, 5 mA (schematic, make sweep and make sweep-corners)
+   :header-rows: 1
+
+   * - Corner
+     - SPWM
+     - FORCE_PWM
+     - Gain of SPWM
+   * - tt
+     - 90.35 % at 269 kHz
+     - 84.38 % at 1000 kHz
+     - 5.97 points
+   * - ss_cold
+     - 91.41 % at 286 kHz
+     - 83.21 % at 1000 kHz
+     - 8.20 points
+   * - ff_hot
+     - 87.34 % at 240 kHz
+     - 80.85 % at 1000 kHz
+     - 6.49 points
+
+At light load SPWM saves the switching and gate-drive losses of the cycles
+that the 1 MHz clock would add, while the ripple stays under 3 mV. With
+FORCE_PWM at ff_hot the on-time alternates between about 36 and 157 ns
+(pending list, bias_spread), so the figure there depends on where the run
+ends: the sweep reads 80.85 % and the sign-off run 82.8 %.
+
+Logic
+-----
+
+The SPWM logic (selector, set gating, latch, FORCE_PWM path and DIM_P
+decoder) is built from sky130_fd_sc_hd cells in the converter. Its
+SystemVerilog view goes through the kit's stock OpenROAD flow for sky130hd
+(``make flow``), see the logic document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Limit
+     - Result
+   * - Self-checking bench around the model (``make logic-bench``)
+     - 0 failures
+     - 0
+   * - Outputs unknown after reset (``make logic-reset``)
+     - 0
+     - 0
+   * - Route violations
+     - 0
+     - 0
+   * - Setup and hold slack, slow Liberty corner, 5 % derate
+     - at least 0 ns
+     - 325.75 ns, 0.651 ns
+   * - Setup and hold slack, fast Liberty corner, 5 % derate
+     - at least 0 ns
+     - 328.48 ns, 0.158 ns
+   * - Routed cell area
+     -
+     - 544.3 um2
+
+Layout
+------
+
+Only the sense-FET and current-comparator core (isense_core) is drawn. It
+takes 8,659 um2, passes DRC and LVS in its own sign-off, and every converter
+run simulates it from its extracted netlist.
+
+.. image:: layout.png
+   :alt: isense_core layout
+
+Known limits
+------------
+
+The list of open items, with their reasons, is signoff/pending, which every
+CI run prints. The main ones for a user are:
+
+* The PMOS on-resistance is 0.469 ohm at tt against 0.45 ohm.
+* At ss_cold and 50 mA VPOS settles about 0.9 % low (within the 3 % row).
+* The block rows of blanking, ramp slope and VCO law hold with an ideal
+  5 uA bias, and the bias cell's currents spread 3.65 to 7.31 uA over the
+  corners.
+* The peak inductor current is limited only by the upper VE clamp, about
+  0.21 A at ss_cold and 0.45 A at ff_hot.
+* At the crossings (for example slow, 85 C and 3.3 V) the switch
+  on-resistance, the VCO law and the driver's dead time miss their rows;
+  see the crossings document.

@@ -58,10 +58,16 @@ Every figure below is from the whole `signoff run` that CI made at the end of th
 | Switch on-resistance, PMOS / NMOS | at most 0.45 / 0.35 ohm | 0.434 / 0.279 (ss_cold), 0.469 / 0.315 (tt), 0.464 / 0.334 ohm (ff_hot), driven through the driver | NMOS met; PMOS missed at tt and ff_hot after three recorded attempts | `signoff sim signoff/akispwm.toml power_ron --corner tt` |
 | Gate energy per cycle at VBAT 4.2 V, drawn by the driver | at most 0.5 nJ | 0.481 nJ at ff_hot | met | same bench, `--corner ff_hot` |
 | Bias settling after VDD at 90 % | at most 20 us | 0 us | met at every corner | `signoff sim signoff/akispwm.toml startup --corner tt` |
-| Converter loop phase margin (model) | at least 45 deg | not built | open | the model is not built |
-| Efficiency, model against transistors | within 3 points | not built | open | the model is not built |
+| Converter loop phase margin, worst over 5 to 50 mA, every code, SPWM and FORCE_PWM (model, EA from transistor AC) | at least 45 deg | tt 53.4 deg, ss_cold 58.0 deg, ff_hot 48.1 deg, each at code 7, 5 mA, FORCE_PWM | met at every corner | `make model CORNER=tt` |
+| Efficiency at 20 mA, model against transistors | within 3 points | tt 0.29, ss_cold 0.66, ff_hot 0.44 points | met at every corner | same run |
+| Undershoot, 5 to 50 mA step in 1 us, code 5 (model) | below 2 % (stretch) | tt 1.45 %, ss_cold 1.45 %, ff_hot 1.46 % | met at every corner | same run |
+| Logic bench around the model, failures | 0 | 0 in 12 cases | met | `make logic-bench` |
+| Logic outputs unknown after reset (RTL and synthesised netlist) | 0 | 0 | met | `make logic-reset` |
+| Logic through the stock OpenROAD flow (sky130hd): route violations, setup and hold slack at the slow and fast Liberty corners with a 5 % derate | 0, at least 0 ns | 0; slow 325.75 / 0.651 ns, fast 328.48 / 0.158 ns; 544.3 um2 | met | `make flow` |
 
 The block rows (comparator, ramp slope, blanking, VCO law, ZCD) drive each block from an ideal 5 uA, as the plan gives the bias. The bias cell delivers 3.65 to 7.31 uA over the corners, and with its currents the blanking (90 / 54 / 35 ns at ss_cold / tt / ff_hot) and the ramp slope (0.084 / 0.143 / 0.240 A/us) fall outside their rows; this stands on the pending list (bias_spread).
+
+The model rows come from the model bench runs recorded in the model document (``make model CORNER=C``, with C1 of the error amplifier at 31 pF), and the logic and flow rows from `signoff sim` runs of their benches; the CI run gives the same rows. The efficiency sweep over load and every code (`make sweep`, `make sweep-corners`) is recorded in doc/data/sweep.csv and the datasheet: 48 of 49 runs settled, from 87.3 % (5 mA, ff_hot) to 94.6 % (code 7, 50 mA, tt), and the run at ss_cold, code 5 and 50 mA did not settle (0.559 mV drift). With SPWM the efficiency at 5 mA is 6.0, 8.2 and 6.5 points above FORCE_PWM at tt, ss_cold and ff_hot.
 
 The sense core alone is signed off by `signoff run signoff/isense_core.toml` (SIGNOFF PASS: DRC clean, LVS matched, comparator delay 32.7 to 33.4 ns on the extracted netlist, the planted layout fault caught; 8,659 um2).
 
@@ -76,11 +82,13 @@ make            # runs the converter at the typical corner, three runs side by s
 make test       # measurement tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 2 to 3.6 CPU minutes (see the simulation cost document), so `make` takes about 5 minutes; pinned to two cores with nothing else on the machine the whole CI took 84.6 minutes and 163 CPU minutes, within the 2-core bound of 120 minutes and 200 CPU minutes. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make test` is the test command that CI runs (`.ci/run` installs the Python packages first and prints the pending list). A converter transient takes about 2 to 3.6 CPU minutes (see the simulation cost document), so `make` takes about 5 minutes; pinned to two cores with nothing else on the machine the whole CI took 84.6 minutes and 163 CPU minutes, within the 2-core bound of 120 minutes and 200 CPU minutes. The project needs these tools on PATH: ngspice 45, Magic (it draws the sense core and extracts the standard cells' layout), Icarus Verilog (iverilog, vvp), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh, Python 3 with NumPy and pytest (matplotlib only for `make record-sweep`), and `signoff`, the project's sign-off tool. The process kit must be under `$PDK_ROOT/sky130A`. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+`make model CORNER=tt` runs the model bench at one corner: it simulates the blocks at that corner, fits the parameters of the real-number model (model/akispwm_model.sv, Icarus Verilog), sweeps the loop gain, runs the model's load step and compares its efficiency at 20 mA with a transistor run (model document). `make logic-bench` and `make logic-reset` run the SystemVerilog logic (rtl/spwm_logic.sv) around the model and through reset in Icarus, and `make flow` takes it through the stock OpenROAD flow for sky130hd on the machine's cores (logic document).
 
 The sense core (isense_core) is drawn by `layout/isense_core.tcl` from the kit's device generators. `make layout` writes build/layout/isense_core.gds, which every converter bench simulates through its extracted netlist (capacitance only), and `make picture` redraws doc/layout.png from it with KLayout's Python module (`$PYTHON_EXE`). signoff/isense_core.toml signs the core off on its own, with DRC, LVS, the comparator delay on the extracted netlist and a planted layout fault.
 
-Other targets run benches that the sign-off does not: `make review CORNER=tt` runs the converter-level review benches (load steps, codes 6 and 7 at 3.3 V, FORCE_PWM at no load, power-up, enable, a DIM_P step and code 0 at 4.2 V) at one corner, three runs at a time, each bench into its own folder under build/review_CORNER, `make sweep` runs the efficiency sweep over load and DIM_P codes, `make opcheck` runs an operating point of every leaf cell at every corner with the model checks that the benches switch off, and `make crossings` runs the shortest bench of every leaf block at five corners that pull process, passives, supply, battery and temperature apart (benches/crossings.toml; results in the crossings document).
+Other targets run benches that the sign-off does not: `make review CORNER=tt` runs the converter-level review benches (load steps, codes 6 and 7 at 3.3 V, FORCE_PWM at no load, power-up, enable, a DIM_P step and code 0 at 4.2 V) at one corner, three runs at a time, each bench into its own folder under build/review_CORNER, `make sweep` runs the efficiency sweep over load and DIM_P codes at tt and `make sweep-corners` its code 5 and FORCE_PWM runs at the other corners, `make record-sweep` collects them into doc/data/sweep.csv and redraws the datasheet's plots with matplotlib (from the sweep and from the model runs under build/model_CORNER), `make opcheck` runs an operating point of every leaf cell at every corner with the model checks that the benches switch off, and `make crossings` runs the shortest bench of every leaf block at five corners that pull process, passives, supply, battery and temperature apart (benches/crossings.toml; results in the crossings document).
 
 At ff_hot the core rail is 1.98 V (1.8 V plus 10 %), 30 mV above the 1.95 V range of the 1.8 V devices. The corner is part of the specification, so the devices are simulated there as they are.
 
@@ -93,5 +101,8 @@ At ff_hot the core rail is 1.98 V (1.8 V plus 10 %), 30 mV above the 1.95 V rang
 | measure/ | Python measurement of the converter benches; its tests are in tests/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
 | layout/ | the Magic script of isense_core and the script that draws its picture |
-| scripts/ | opcheck.sh, the operating-point check of the leaf cells, crossings.sh, the block benches at the crossings, and run_minutes.py, the minutes of each bench's runs in a sign-off folder |
-| doc/ | design review table, design notes, loop compensation, simulation cost, crossings, layout picture |
+| scripts/ | opcheck.sh, the operating-point check of the leaf cells, crossings.sh, the block benches at the crossings, run_minutes.py, the minutes of each bench's runs in a sign-off folder, record_sweep.py and plots.py, the sweep record and the datasheet plots |
+| model/ | the real-number model, its testbench and the model bench (Python) that fits it |
+| rtl/, tb/ | the SystemVerilog logic, its Icarus benches and the script that runs them |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
+| doc/ | datasheet, design review table, design notes, loop compensation, model, logic, simulation cost, crossings, plots; doc/data/sweep.csv is written by scripts/record_sweep.py |
