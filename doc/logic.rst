@@ -166,7 +166,7 @@ over the last 100 us. In the last run of the bench (``signoff sim
 signoff/akispwm.toml logic_bench``, model defaults with C1 at 31 pF), SPWM at
 5 mA set 25 times in 100 us (249.3 kHz, 25 CKV edges), SPWM at 50 mA
 followed CLK at 1000.0 kHz, and the worst VPOS error over codes 0 to 7 at
-20 mA was 0.153 % (code 5, after EN returns).
+20 mA was 0.153 % (code 5, the case with EN low for 20 us).
 
 The reset test (tb/logic_reset.sv) starts with every input, register and
 latch unknown, drives the inputs, holds EN low for 100 ns and then runs six
