@@ -130,9 +130,9 @@ simulated there as they are.
 Electrical characteristics
 --------------------------
 
-The transistor figures come from the sign-off run that CI makes
-(``signoff run signoff/akispwm.toml``, schematic with the extracted sense
-core), at code 5 (2.5 V) unless stated. A limit is the specification's.
+The transistor figures come from the sign-off run of a CI run with the
+present design (``signoff run signoff/akispwm.toml``, schematic with the
+extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +146,13 @@ core), at code 5 (2.5 V) unless stated. A limit is the specification's.
    * - VPOS error
      - 20 mA, codes 0 to 7
      - at most 3 %
-     - 0.003 to 0.127 %
-     - 0.010 to 0.163 %
-     - 0.006 to 0.174 %
+     - 0.004 to 0.126 %
+     - 0.009 to 0.164 %
+     - 0.005 to 0.174 %
    * - VPOS error under mismatch
      - 20 mA, code 0, 8 samples at tt
      - at most 3 %
-     - 0.025 to 0.225 %
+     - 0.021 to 0.225 %
      -
      -
    * - Efficiency
@@ -176,9 +176,9 @@ core), at code 5 (2.5 V) unless stated. A limit is the specification's.
    * - Efficiency, FORCE_PWM
      - 5 mA
      - reported
-     - 84.5 %
+     - 84.6 %
      - 83.7 %
-     - 82.8 %
+     - 82.0 %
    * - Switching frequency error
      - 50 mA, against CLK
      - at most 2 %
@@ -195,8 +195,8 @@ core), at code 5 (2.5 V) unless stated. A limit is the specification's.
      - 50 mA
      - below 5 mV
      - 2.37 mV
-     - 2.11 mV
-     - 2.93 mV
+     - 2.13 mV
+     - 2.95 mV
    * - Quiescent current, VDD and VBAT
      - not switching
      - at most 500 uA
@@ -387,7 +387,7 @@ At light load SPWM saves the switching and gate-drive losses of the cycles
 that the 1 MHz clock would add, while the ripple stays under 3 mV. With
 FORCE_PWM at ff_hot the on-time alternates between about 36 and 157 ns
 (pending list, bias_spread), so the figure there depends on where the run
-ends: the sweep reads 80.85 % and the sign-off run 82.8 %.
+ends: the sweep reads 80.85 % and the sign-off run 82.0 %.
 
 Logic
 -----

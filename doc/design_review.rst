@@ -247,13 +247,11 @@ change (the CI run).
        that corner, and VE held through the operating point at the run's own
        VC0 plus the corner's step, and VPOS at the run's own EA balance plus
        a correction by corner (see the design notes).
-     - Converter rows in the CI run: all 24 vpos runs at the three corners,
-       load50 and load5 at every corner and all 8 load5 mismatch samples
-       settle (drift at most 0.49 mV). 6 of the 8 vpos samples at code 0
-       settle, and samples 1 and 6 drift -1.07 and -1.15 mV because their
-       VE starts 12 and 13 mV from where it settles (design notes), so
-       vpos_mismatch is open. load5_forced at ff_hot drifts 1.57 mV (a
-       stretch row, not settled).
+     - Converter rows in the CI run on eight cores with C1 at 31 pF: all
+       49 converter runs (vpos at every code and corner and on the 8
+       samples, load5 at every corner and on the 8 samples, load50 and
+       load5_forced at every corner) settle, with drifts of at most
+       0.42 mV, and vpos_mismatch is met (0.021 to 0.225 %). Met.
    * - F2
      - ZCD trip spread -19.7 to +8.1 mA over eight samples.
      - serious

@@ -560,6 +560,16 @@ three review runs on the machine's other cores, took 233 CPU minutes and
 121.6 minutes. Its load5 runs, unchanged since, took 4.0 minutes against 3.2
 here, so about a fifth of that run's cost came from sharing the machine.
 
+The CI run of the present design (C1 at 31 pF, with the model, logic and
+flow benches) ran on all eight cores in 42.3 minutes and 268 CPU minutes,
+and ended with SIGNOFF FAIL only because load50 at ss_cold counted no
+selector fault while its row was still on the pending list. Its converter
+runs took about 1.6 to 1.9 times their 2-core minutes (vpos 3.7, load5 5.1,
+load50 4.8 and load5_forced 6.7 minutes a run) for the same Newton
+iterations (71 500 to 143 100 a run). The three planted faults took
+336 s of wall time, and the C1 fault runs the model bench at all three
+corners.
+
 The review benches (``make review``), the sweep (``make sweep`` and ``make
 sweep-corners``) and the crossings (``make crossings``) are not part of CI.
 The 49 sweep runs took 3.3 to 15.2 elapsed minutes each (doc/data/sweep.csv,

@@ -33,28 +33,28 @@ akispwm is a synchronous peak current-mode buck converter for the positive panel
 
 ## Results
 
-Every figure below is from the whole `signoff run` that CI made at the end of the last change (in a fresh clone on eight cores; the run before it, pinned to two cores, gave the same figures and lacked only the block mismatch rows), in ngspice at transistor level (schematic, with the sense core from its extracted layout). The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
+Every figure below is from the whole `signoff run` of a CI run of this change (`.ci/run` in a fresh clone with an empty HOME, on eight cores, with C1 of the error amplifier at 31 pF), in ngspice at transistor level (schematic, with the sense core from its extracted layout). The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
 
 | Figure | Specification | Result | Status | Run |
 |---|---|---|---|---|
-| VPOS error, code 5, 20 mA | at most 3 % | tt 0.042 %, ss_cold 0.010 %, ff_hot 0.006 % | met at every corner | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
-| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.003 to 0.127 %, ss_cold 0.010 to 0.163 %, ff_hot 0.006 to 0.174 %; 8 mismatch samples at code 0: 0.025 to 0.225 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
+| VPOS error, code 5, 20 mA | at most 3 % | tt 0.041 %, ss_cold 0.009 %, ff_hot 0.005 % | met at every corner | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
+| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.004 to 0.126 %, ss_cold 0.009 to 0.164 %, ff_hot 0.005 to 0.174 %; 8 mismatch samples at code 0: 0.021 to 0.225 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
 | Efficiency, 20 mA, codes 0 to 7 | none | tt 92.9 % at code 5, ss_cold 93.7 %, ff_hot 90.9 % | for information | same runs |
 | Efficiency, 50 mA | at least 75 % | tt 93.9 %, ss_cold 94.6 %, ff_hot 92.3 % | met at every corner | `signoff sim signoff/akispwm.toml load50 --corner tt` |
 | Switching frequency error, 50 mA | at most 2 % | 1000 kHz (0.0 %) at every corner | met at every corner | same run |
-| Output ripple, 50 mA | below 5 mV | tt 2.37 mV, ss_cold 2.11 mV, ff_hot 2.93 mV | met at every corner | same run |
-| Selector flop faults in the converter runs (own rows) | 0 | 0 in 48 of 49 runs, 2 in load50 at ss_cold (the flop on CKV 23.8 ns late after a clear released 2.9 ns before its edge) | missed in one run, listed | printed as selector_faults by every converter bench |
+| Output ripple, 50 mA | below 5 mV | tt 2.37 mV, ss_cold 2.13 mV, ff_hot 2.95 mV | met at every corner | same run |
+| Selector flop faults in the converter runs (own rows) | 0 | 0 in all 49 runs; an earlier CI run with C1 at 25 pF counted 2 in load50 at ss_cold (the flop on CKV 23.8 ns late after a clear released 2.9 ns before its edge) | met in this run, listed as intermittent | printed as selector_faults by every converter bench |
 | Selector flop recovery from clear, clock to output (own rows) | at most 1 ns, 20 ns | 0.17 to 0.66 ns, 5.0 to 11.9 ns | met at every corner | `signoff sim signoff/akispwm.toml flop_recovery --corner tt` |
-| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.4 %, ss_cold 91.4 %, ff_hot 87.4 %; 8 mismatch samples 89.9 to 90.6 % | met at every corner and over the samples | `signoff sim signoff/akispwm.toml load5 --corner tt` |
+| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.4 %, ss_cold 91.4 %, ff_hot 87.4 %; 8 mismatch samples 89.8 to 90.6 % | met at every corner and over the samples | `signoff sim signoff/akispwm.toml load5 --corner tt` |
 | Switching frequency, 5 mA | 200 to 500 kHz | tt 270 kHz, ss_cold 287 kHz, ff_hot 240 kHz; 8 mismatch samples 256 to 313 kHz | met at every corner and over the samples | same run, `--samples 8` |
-| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.5 %, ss_cold 83.7 %, ff_hot 82.8 % at 1000 kHz; at ff_hot the on-time alternates between about 36 and 157 ns, so its settling depends on where the run ends | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
+| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.6 %, ss_cold 83.7 %, ff_hot 82.0 % at 1000 kHz; at ff_hot the on-time alternates between about 36 and 157 ns, so its settling depends on where the run ends | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
 | Quiescent current, VDD and VBAT | at most 500 uA | 162 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
-| EA loop phase margin (codes 0 and 7) | at least 45 deg | 89.8 to 101.0 deg | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
+| EA loop phase margin (codes 0 and 7) | at least 45 deg | 89.8 to 100.9 deg | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
 | Sense loop phase margin at 130 mA | at least 45 deg | 77.3 to 79.0 deg | met at every corner | `signoff sim signoff/akispwm.toml sense_loop --corner tt` |
 | Comparator delay, VE 0.25 to 0.65 V | at most 60 ns | 32.7 to 33.4 ns; 8 mismatch samples at tt 24.6 to 37.6 ns | met at every corner and over the samples (ideal 5 uA bias) | `signoff sim signoff/akispwm.toml comparator --corner tt` |
 | VCO at VE - VC0 = 0.18 V | 200 to 500 kHz | 258 to 417 kHz; 8 mismatch samples at tt 306 to 366 kHz | met at every corner and over the samples (ideal 5 uA bias) | `signoff sim signoff/akispwm.toml vco_law --corner tt` |
 | ZCD trip current | at most 10 mA | 0.27 to 4.70 mA; 8 mismatch samples at tt 0.33 to 7.06 mA | met at every corner and over the samples | `signoff sim signoff/akispwm.toml zcd_trip --corner tt` |
-| Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.835 V, ss_cold 1.672 V; ff_hot 2.016 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
+| Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.833 V, ss_cold 1.659 V; ff_hot 2.018 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
 | Switch on-resistance, PMOS / NMOS | at most 0.45 / 0.35 ohm | 0.434 / 0.279 (ss_cold), 0.469 / 0.315 (tt), 0.464 / 0.334 ohm (ff_hot), driven through the driver | NMOS met; PMOS missed at tt and ff_hot after three recorded attempts | `signoff sim signoff/akispwm.toml power_ron --corner tt` |
 | Gate energy per cycle at VBAT 4.2 V, drawn by the driver | at most 0.5 nJ | 0.481 nJ at ff_hot | met | same bench, `--corner ff_hot` |
 | Bias settling after VDD at 90 % | at most 20 us | 0 us | met at every corner | `signoff sim signoff/akispwm.toml startup --corner tt` |
@@ -67,7 +67,7 @@ Every figure below is from the whole `signoff run` that CI made at the end of th
 
 The block rows (comparator, ramp slope, blanking, VCO law, ZCD) drive each block from an ideal 5 uA, as the plan gives the bias. The bias cell delivers 3.65 to 7.31 uA over the corners, and with its currents the blanking (90 / 54 / 35 ns at ss_cold / tt / ff_hot) and the ramp slope (0.084 / 0.143 / 0.240 A/us) fall outside their rows; this stands on the pending list (bias_spread).
 
-The model rows come from the model bench runs recorded in the model document (``make model CORNER=C``, with C1 of the error amplifier at 31 pF), and the logic and flow rows from `signoff sim` runs of their benches; the CI run gives the same rows. The efficiency sweep over load and every code (`make sweep`, `make sweep-corners`) is recorded in doc/data/sweep.csv and the datasheet: 48 of 49 runs settled, from 87.3 % (5 mA, ff_hot) to 94.6 % (code 7, 50 mA, tt), and the run at ss_cold, code 5 and 50 mA did not settle (0.559 mV drift). With SPWM the efficiency at 5 mA is 6.0, 8.2 and 6.5 points above FORCE_PWM at tt, ss_cold and ff_hot.
+The model, logic and flow rows of the CI run agree with the model bench runs recorded in the model document (``make model CORNER=C``) and the logic document. Of the three planted faults, each fails its row in the CI run: the EA's Miller capacitor (ea_stability), C1 of the network at half its area (loop_pm 34.1 to 43.2 deg over the corners) and the selector's OR (logic_bench). The efficiency sweep over load and every code (`make sweep`, `make sweep-corners`) is recorded in doc/data/sweep.csv and the datasheet: 48 of 49 runs settled, from 87.3 % (5 mA, ff_hot) to 94.6 % (code 7, 50 mA, tt), and the run at ss_cold, code 5 and 50 mA did not settle (0.559 mV drift). With SPWM the efficiency at 5 mA is 6.0, 8.2 and 6.5 points above FORCE_PWM at tt, ss_cold and ff_hot.
 
 The sense core alone is signed off by `signoff run signoff/isense_core.toml` (SIGNOFF PASS: DRC clean, LVS matched, comparator delay 32.7 to 33.4 ns on the extracted netlist, the planted layout fault caught; 8,659 um2).
 
