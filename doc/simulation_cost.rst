@@ -570,6 +570,15 @@ iterations (71 500 to 143 100 a run). The three planted faults took
 336 s of wall time, and the C1 fault runs the model bench at all three
 corners.
 
+With that selector row taken off the pending list, ``.ci/run`` in a fresh
+clone with an empty HOME on all eight cores, with three other ngspice runs
+on the machine throughout, ended with exit 0, SIGNOFF OPEN for akispwm (55
+of 56 specification items, pmos_ron the open one, on the pending list) and
+SIGNOFF PASS for isense_core, in 57.3 minutes and 280 CPU minutes. With
+eleven runs on eight cores its converter runs took 5.5 (vpos), 6.8 (load5),
+5.5 (load50) and 11.8 (load5_forced) elapsed minutes a run, so neither its
+minutes nor its CPU minutes are a 2-core figure.
+
 The review benches (``make review``), the sweep (``make sweep`` and ``make
 sweep-corners``) and the crossings (``make crossings``) are not part of CI.
 The 49 sweep runs took 3.3 to 15.2 elapsed minutes each (doc/data/sweep.csv,
