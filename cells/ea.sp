@@ -61,21 +61,50 @@ XRF VC0 vc0_filt VSS sky130_fd_pr__res_high_po w=0.35 l=219
 XCF vc0_filt VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * VC0 is read by a gate only, so a non-inverting stage rebuilds it across a
-* 1.26 Mohm divider. H = 3.15 VC0, P = 1.45 VC0 and L = 0.92 VC0 then follow
-* VC0 by ratio instead of depending on the bias current. 2 uA tail, 1 pF Miller
-* capacitor.
+* 0.58 Mohm divider. P = 1.45 VC0 and L = 0.92 VC0 then follow VC0 by ratio
+* instead of depending on the bias current. 2 uA tail, 1 pF Miller capacitor.
 XMGT gt pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGA go vc0_filt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGB gc lt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGC gc gc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGD go gc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGH lh go VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGI lh pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCM go lh sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XR3 lh lp VSS sky130_fd_pr__res_high_po w=0.35 l=697.5
+XMGH lp go VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMGI lp pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCM go lp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XR4 lp lt VSS sky130_fd_pr__res_high_po w=0.35 l=183.9
 XR5 lt ll VSS sky130_fd_pr__res_high_po w=0.35 l=32.8
 XR6 ll VSS VSS sky130_fd_pr__res_high_po w=0.35 l=377.1
+
+* Take an offset current from VREF
+* The loop forces VREF across XRV (0.6 Mohm), about 2 uA at every corner, and
+* MVB's gate is the only load on VREF. The 1.25 uA tail and 8 um2 pair only
+* need to hold vx within a few mV of VREF. XMVP and XMVQ are 64 um2 for
+* matching, and at 8 um long the copy holds its ratio with 0.4 V more VSD.
+XMVT vt IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVA va vx vt VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVB vg VREF vt VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMVC va va VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVD vg va VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVP vx vg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCV vg vx sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XRV vx VSS VSS sky130_fd_pr__res_high_po w=0.35 l=616
+
+* Set the upper clamp level H = VC0 + 0.47 V
+* A unity follower holds lv at VC0 and sinks the copied offset current, which
+* flows down XRH from lh, so H - VC0 = VREF XRH / XRV whatever the bias
+* current. The sense gain is Rs / K, so the peak-current limit
+* (H - VC0) / gain moves with Rs of the sense core alone. The follower is the
+* same stage as the rebuild above.
+XMVQ lh vg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRH lh lv VSS sky130_fd_pr__res_high_po w=0.35 l=238.7
+XMFT ft pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFA fo vc0_filt ft VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB fc lv ft VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFC fc fc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFD fo fc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFH lv fo VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFI lv pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCFM fo lv sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * Lower clamp
 * MLB reads L = 0.92 VC0 and MLO sinks half the tail, so the clamp draws
@@ -91,14 +120,16 @@ XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 * Upper clamp
-* Same sizes against H. MUD sinks from the mirror diode, so the mirror lifts
-* n1 and turns M6 off, and VE sits about 20 mV above H.
-XMUT us pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* MUB reads H and MUO sinks half the tail, so the clamp draws nothing from the
+* mirror diode until VE reaches H. MUD then sinks from the diode, the mirror
+* lifts n1 and turns M6 off. The tail of 5 uA and the 16x mirror take the
+* whole input tail within a few tens of mV above H.
+XMUT us pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMUA VSS VE us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMUB uc lh us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMUO uc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMUO uc IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUC uc uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMUD nd uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMUD nd uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 * Park follower
 * While the input pair is steered away, this pair pulls n1 down through MKD
