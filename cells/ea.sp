@@ -80,13 +80,17 @@ XR6 ll VSS VSS sky130_fd_pr__res_high_po w=0.35 l=377.1
 * MVB's gate is the only load on VREF. The 1.25 uA tail and 8 um2 pair only
 * need to hold vx within a few mV of VREF. XMVP and XMVQ are 64 um2 for
 * matching, and at 8 um long the copy holds its ratio with 0.4 V more VSD.
+* Their gates put about 1 pF on vg, so a bare 1 pF Miller capacitor left the
+* loop ringing at tt and oscillating at ff_hot. XCV is 2 pF, and XRZV of
+* 100 kohm, a few times 1/gm of XMVP, moves its zero into the left half plane.
 XMVT vt IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVA va vx vt VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVB vg VREF vt VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVC va va VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVD vg va VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMVP vx vg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCV vg vx sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCV vg nzv sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XRZV nzv vx VSS sky130_fd_pr__res_high_po w=0.35 l=103
 XRV vx VSS VSS sky130_fd_pr__res_high_po w=0.35 l=616
 
 * Set the upper clamp level H = VC0 + 0.47 V
