@@ -50,7 +50,7 @@ module akispwm_model #(
   parameter real C2 = 0.5e-12,
   parameter real R_LADDER = 1.0e6,
   parameter real TAP = 1.2,
-  parameter real CLAMP_HIGH = 3.15,
+  parameter real CLAMP_HIGH_OFFSET = 0.47,
   parameter real CLAMP_LOW = 0.92,
   parameter real PARK_LEVEL = 1.45,
 
@@ -227,7 +227,7 @@ module akispwm_model #(
       vc1 = vc1 + (vc2 - vc1) / (R2 * C1) * STEP;
       vc2 = vc2 + (-(vc2 - vc1) / R2 - (vpos - fb) / rtop + fb / rbot) / C2 * STEP;
       ve = ve + (A0 * (VREF - fb) - ve) / tau * STEP;
-      if (ve > CLAMP_HIGH * vc0) ve = CLAMP_HIGH * vc0;
+      if (ve > vc0 + CLAMP_HIGH_OFFSET) ve = vc0 + CLAMP_HIGH_OFFSET;
       if (ve < CLAMP_LOW * vc0) ve = CLAMP_LOW * vc0;
     end
   end

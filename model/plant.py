@@ -36,7 +36,7 @@ class Blocks:
     k_vco: float = 3.7e7
     vt_offset: float = 0.09
     clock_hz: float = 1e6
-    clamp_high: float = 3.15
+    clamp_high_offset: float = 0.47
 
 
 def switching_hz(ve, blocks, forced):
@@ -75,7 +75,7 @@ def output_current(ve, vpos, blocks, forced=False):
 def operating_ve(load, vpos, blocks, forced=False):
     """VE at which the averaged converter delivers the load, by bisection."""
     low = blocks.vc0 + blocks.vc_offset
-    high = blocks.clamp_high * blocks.vc0
+    high = blocks.vc0 + blocks.clamp_high_offset
     if output_current(high, vpos, blocks, forced) < load:
         raise LoopError(f"{load * 1e3:.1f} mA is beyond the upper VE clamp ({high:.3f} V)")
     for _ in range(80):
