@@ -14,10 +14,10 @@ akispwm efficiency over load and code
 * them, and every run makes a 6 us first pass that moves VE to its own level.
 .param ve5 = {force > 0.5 ? (vdd < 1.7 ? 0.217 : vdd > 1.9 ? 0.3905 : 0.2905) : (vdd < 1.7 ? 0.2929 : vdd > 1.9 ? 0.4815 : 0.3752)}
 .param ve20 = {vdd < 1.7 ? 0.340 : vdd > 1.9 ? 0.5283 : 0.4208}
-.param ve50 = {vdd < 1.7 ? 0.4035 : vdd > 1.9 ? 0.6045 : 0.498}
+.param ve50 = {vdd < 1.7 ? 0.402 : vdd > 1.9 ? 0.6045 : 0.498}
 .param dv5 = {force > 0.5 ? (vdd < 1.7 ? 0 : vdd > 1.9 ? 0.5e-3 : 1.5e-3) : (vdd < 1.7 ? -0.8e-3 : vdd > 1.9 ? -1.0e-3 : -0.5e-3)}
 .param dv20 = {vdd < 1.7 ? -0.13e-3 : vdd > 1.9 ? -0.87e-3 : -0.80e-3}
-.param dv50 = {vdd < 1.7 ? 8.6e-3 : vdd > 1.9 ? 1.8e-3 : 2.8e-3}
+.param dv50 = {vdd < 1.7 ? 3.1e-3 : vdd > 1.9 ? 1.8e-3 : 2.8e-3}
 .param ve0 = {load_ma < 20 ? ve5 + (ve20 - ve5) * (load_ma - 5) / 15 : ve20 + (ve50 - ve20) * (load_ma - 20) / 30}
 .param dvpos = {load_ma < 20 ? dv5 + (dv20 - dv5) * (load_ma - 5) / 15 : dv20 + (dv50 - dv20) * (load_ma - 20) / 30}
 .include benches/board.inc
