@@ -24,7 +24,7 @@ Vp0 vpos0 0 2.0
 Vr0 vref0_src 0 1.2 ac 1
 Rr0 vref0_src vref0 1k
 Xl0 vpos0 0 vdd hi lo lo lo lo lo lo lo fb0 fb_ladder
-Xa0 vdd 0 vref0 fb0 ve0 vc0 park ib0 ea
+Xa0 vdd 0 vref0 fb0 ve0 vc0 park 0 ib0 ea
 Cve0 ve0 0 0.2p
 
 * Code 7: VPOS 2.7 V
@@ -32,7 +32,7 @@ Vp7 vpos7 0 2.7
 Vr7 vref7_src 0 1.2 ac 1
 Rr7 vref7_src vref7 1k
 Xl7 vpos7 0 vdd lo lo lo lo lo lo lo hi fb7 fb_ladder
-Xa7 vdd 0 vref7 fb7 ve7 vc0 park ib7 ea
+Xa7 vdd 0 vref7 fb7 ve7 vc0 park 0 ib7 ea
 Cve7 ve7 0 0.2p
 
 * Close the DC loop only

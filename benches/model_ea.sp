@@ -31,7 +31,7 @@ Rref ref_src vref 1k
 Vpark park 0 0
 
 * error amplifier, loaded by the comparator and the VCO as in the converter
-Xea vdd 0 vref fb ve vc0 park ib_ea ea
+Xea vdd 0 vref fb ve vc0 park 0 ib_ea ea
 Vsw sw_src 0 2.5
 Rsw sw_src sw 1k
 Xsense vbat vdd 0 sw vbat ve vc vc0 cmp ib_sense isense_core

@@ -6,7 +6,7 @@ xbias VDD VSS ib_ea ib_sense ib_ramp ib_blank ib_vco ib_zcd bias_ok bias
 
 * voltage loop
 xladder VPOS VSS VDD sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 fb fb_ladder
-xea VDD VSS VREF fb ve vc0 park ib_ea ea
+xea VDD VSS VREF fb ve vc0 park FORCE_PWM ib_ea ea
 
 * current loop
 xsense VBAT VDD VSS SW gp ve vc vc0 cmp ib_sense isense_core

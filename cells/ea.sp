@@ -1,6 +1,6 @@
 * error amplifier
 
-.subckt ea VDD VSS VREF FB VE VC0 PARK IB
+.subckt ea VDD VSS VREF FB VE VC0 PARK FORCE IB
 
 * Take the bias and build the PMOS bias leg
 * W/L = 8 holds IB near 0.6 V, so the 15 uA sink M7 still saturates at VE = 0.2 V.
@@ -61,9 +61,9 @@ XRF VC0 vc0_filt VSS sky130_fd_pr__res_high_po w=0.35 l=219
 XCF vc0_filt VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * VC0 is read by a gate only, so a non-inverting stage rebuilds it across a
-* 1.26 Mohm divider. H = 3.15 VC0, P = 1.45 VC0 and L = 0.92 VC0 then follow
-* VC0 by ratio instead of depending on the bias current. 2 uA tail, 1 pF Miller
-* capacitor.
+* 1.26 Mohm divider. H = 3.15 VC0, P = 1.45 VC0, M = 1.33 VC0 and
+* L = 0.92 VC0 then follow VC0 by ratio instead of depending on the bias
+* current. 2 uA tail, 1 pF Miller capacitor.
 XMGT gt pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGA go vc0_filt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMGB gc lt gt VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,19 +73,32 @@ XMGH lh go VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMGI lh pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCM go lh sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XR3 lh lp VSS sky130_fd_pr__res_high_po w=0.35 l=697.5
-XR4 lp lt VSS sky130_fd_pr__res_high_po w=0.35 l=183.9
+XR4A lp lm VSS sky130_fd_pr__res_high_po w=0.35 l=48.6
+XR4B lm lt VSS sky130_fd_pr__res_high_po w=0.35 l=135.3
 XR5 lt ll VSS sky130_fd_pr__res_high_po w=0.35 l=32.8
 XR6 ll VSS VSS sky130_fd_pr__res_high_po w=0.35 l=377.1
 
+* Select the lower clamp level
+* Switching stops where the set stops: at VC0 with FORCE_PWM, where the
+* comparator holds the latch reset, and at the VCO threshold VT (about
+* 1.45 VC0) in SPWM. So the clamp reads L = 0.92 VC0 with FORCE_PWM and
+* M = 1.33 VC0, about 25 mV under VT, in SPWM. VE then winds down only a few
+* tens of mV under VT while VPOS is above its code, and switching resumes as
+* soon as VPOS comes back. Both levels are gates, so the switches are small.
+XMFN forceb FORCE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFP forceb FORCE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMSL ll FORCE lsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSM lm forceb lsel VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Lower clamp
-* MLB reads L = 0.92 VC0 and MLO sinks half the tail, so the clamp draws
-* nothing from n1 until VE is about 4 mV below VC0, and the 16x mirror takes
-* the whole 10 uA tail about 36 mV below it. VE then falls under the
-* comparator's level at a set (VC0) on a few mV of VPOS error, and FORCE_PWM
-* skips pulses at no load.
+* MLB reads the selected level and MLO sinks half the tail, so the clamp
+* draws nothing from n1 until VE is about 12 mV above that level, and the
+* 16x mirror takes the whole 10 uA tail about 20 mV below it. With
+* FORCE_PWM, VE then falls under the comparator's level at a set (VC0) on a
+* few mV of VPOS error, and pulses are skipped at no load.
 XMLT ls pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMLA lc VE ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMLB VSS ll ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMLB VSS lsel ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22

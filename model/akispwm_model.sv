@@ -52,6 +52,7 @@ module akispwm_model #(
   parameter real TAP = 1.2,
   parameter real CLAMP_HIGH = 3.15,
   parameter real CLAMP_LOW = 0.92,
+  parameter real CLAMP_LOW_SPWM = 1.33,
   parameter real PARK_LEVEL = 1.45,
 
   // controller supply currents, the plan's budget of about 210 uA
@@ -78,7 +79,7 @@ module akispwm_model #(
   // probed by the benches
   real ve, vc, vc0, il, vpos;
   logic ckv, cmp, blank, zc;
-  real ibat, ivdd, vcap, fb, vc1, vc2, ramp_v, vco_hz, vco_phase;
+  real ibat, ivdd, vcap, fb, vc1, vc2, ramp_v, vco_hz, vco_phase, ve_low;
 
   logic bias_ok, cmp_raw, zc_raw, p_on, n_on;
   logic on, ls, park, vco_en;
@@ -228,7 +229,9 @@ module akispwm_model #(
       vc2 = vc2 + (-(vc2 - vc1) / R2 - (vpos - fb) / rtop + fb / rbot) / C2 * STEP;
       ve = ve + (A0 * (VREF - fb) - ve) / tau * STEP;
       if (ve > CLAMP_HIGH * vc0) ve = CLAMP_HIGH * vc0;
-      if (ve < CLAMP_LOW * vc0) ve = CLAMP_LOW * vc0;
+      // Clamp under where the sets stop: VC0 with FORCE_PWM, VT in SPWM
+      ve_low = (FORCE_PWM ? CLAMP_LOW : CLAMP_LOW_SPWM) * vc0;
+      if (ve < ve_low) ve = ve_low;
     end
   end
 
