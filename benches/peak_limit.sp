@@ -33,13 +33,13 @@ Vref vref_src 0 1.2
 Rref vref_src vref 1k
 Vfb fb 0 1.0
 Vpark park 0 0
-Xea vdd 0 vref fb ve vc0 park ib_ea ea
+Xea vdd 0 vref fb ve vc0 park 0 ib_ea ea
 
 * Second EA held at a VE level by its own FB, for the clamp's knee
 * FB moves 1 V a volt of VE error, so VE stays within a few mV of ve_knee.
 Vve_knee ve_knee 0 0.4
 Bfb_knee fb_knee 0 v = 1.2 + v(ve_held) - v(ve_knee)
-Xknee vdd 0 vref fb_knee ve_held vc0 park ib_vco ea
+Xknee vdd 0 vref fb_knee ve_held vc0 park 0 ib_vco ea
 
 .control
 save v(ve) v(vc) v(vc0) v(xea.lh) v(xea.lv) v(xea.vx) v(xea.lt) v(xea.lp) v(xea.ll) i(vsw_sense) i(vref)
