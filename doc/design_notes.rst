@@ -637,8 +637,41 @@ VPOS low at ss_cold near the upper clamp
    under code 7, with VE at 0.401 and 0.426 V and the frequency of code 7
    lowered to 889 kHz by the guard. The upper VE clamp sits at H = 3.15 VC0
    = 0.462 V there, so this looks like the same soft clamp knee drawing from
-   the input mirror that keeps load50 0.9 % low at ss_cold. Not traced and
-   not fixed.
+   the input mirror that keeps load50 0.9 % low at ss_cold. With the upper
+   clamp at VC0 plus an offset (next entry), load50 at ss_cold reads 2.4994
+   V, review_code0 there 1.9992 V (0.039 %) and review_ccm at code 7 0.016 %,
+   so the old clamp's knee was the cause. review_ccm at code 6 was not rerun.
+   load50's start levels at ss_cold were read again (VE 0.402 V, VPOS 3.1 mV
+   above the balance).
+
+Peak-current limit spread two to one over the corners
+   The upper VE clamp sat at H = 3.15 VC0, and VC0 follows the bias
+   current, so the peak inductor current at the clamp was about 0.21, 0.29
+   and 0.45 A at ss_cold, tt and ff_hot. H is now VC0 plus VREF times
+   XRH/XRV. A loop forces VREF across XRV, a 64 um2 PMOS copies that current
+   down XRH from a follower held at VC0, and the clamp pair reads H at the
+   top of XRH. By hand the offset is 1.2 V x 238.7/616 = 0.465 V. The sense
+   gain is Rs/K, so the limit (H - VC0)/gain moves with Rs of the sense core
+   alone, and VE sits about 30 mV above H on the clamp. ``signoff sim
+   signoff/akispwm.toml peak_limit --corner C`` (schematic, sense core
+   extracted) reads a gain of 1.650, 1.499 and 1.329 V/A and a limit of
+   0.309, 0.332 and 0.370 A at ss_cold, tt and ff_hot, against 0.272 to
+   0.408 A for the row peak_current_limit (0.34 A within 20 %). The limit is
+   a DC figure, so the ramp and the 28 to 33 ns comparator delay add up to
+   about 15 mA at VBAT 4.2 V and VPOS 2.0 V. The clamp's knee, the held VE
+   at which its mirror draws 10 nA, is 0.472, 0.457 and 0.440 V above VC0.
+   load50 runs 221, 164 and 115 mV under it, but review_ccm at ff_hot, VBAT
+   3.3 V and code 7 only 32 mV (16 mV at its ripple peak), because the ramp
+   runs fast there with the bias spread. The new clamp adds about 12 uA to
+   the quiescent current (quiescent at tt, 174 uA).
+
+Offset loop of the upper clamp oscillated at ff_hot
+   The gates of XMVP and XMVQ put about 1 pF on vg, and with a bare 1 pF
+   Miller capacitor load50 at ff_hot lost VE after 4 us and drifted 8 mV. In
+   a test deck of the EA and bias cell alone (not kept), a 10 mV step of
+   VREF rang for more than 8 us at tt and swung vx between 1.065 and 1.335 V
+   at ff_hot. XCV is now 2 pF with 100 kohm in series, and the same step
+   settles in 0.3 to 1 us without ringing.
 
 Phase margin wrapped in ea_loop
    The bench folded the margin into 0 to 360 degrees, so an amplifier with
