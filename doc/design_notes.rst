@@ -652,7 +652,7 @@ Peak-current limit spread two to one over the corners
    down XRH from a follower held at VC0, and the clamp pair reads H at the
    top of XRH. By hand the offset is 1.2 V x 238.7/616 = 0.465 V. The sense
    gain is Rs/K, so the limit (H - VC0)/gain moves with Rs of the sense core
-   alone, and VE sits about 30 mV above H on the clamp. ``signoff sim
+   alone, and VE sits 26 to 40 mV above H on the clamp. ``signoff sim
    signoff/akispwm.toml peak_limit --corner C`` (schematic, sense core
    extracted) reads a gain of 1.650, 1.499 and 1.329 V/A and a limit of
    0.309, 0.332 and 0.370 A at ss_cold, tt and ff_hot, against 0.272 to
