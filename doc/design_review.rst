@@ -135,7 +135,7 @@ First review (R1 to R11)
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
      - serious
-     - Sense gain 1.5 V/A, VC0 = 0.20 V, upper VE clamp at VC0 + 0.45 V, lvt
+     - Sense gain 1.5 V/A, VC0 = 0.20 V, upper VE clamp at VC0 + 0.47 V, lvt
        PMOS comparator inputs.
      - Row comparator_delay (bench comparator, VE 0.25 to 0.65 V):
        tt 23.6 ns, ss_cold 22.8 ns, met.
@@ -389,9 +389,14 @@ Review of the corners work (G1 to G5)
      - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
        about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
      - serious
-     - Not made yet: the clamp should sit at VC0 plus an offset from the
-       bias.
-     - None yet. Open.
+     - The upper clamp sits at VC0 plus VREF x XRH/XRV (0.47 V), from a loop
+       that forces VREF across a resistor and a follower held at VC0, so the
+       limit moves with Rs of the sense core alone.
+     - Row peak_current_limit, an own row of 0.34 A within 20 % (``signoff
+       sim signoff/akispwm.toml peak_limit --corner C``, schematic with the
+       sense core extracted): 0.309 / 0.332 / 0.370 A at ss_cold / tt /
+       ff_hot, met. The code-change times up and down (DIM_P 0 to 7 at
+       50 mA) have not been run with it.
    * - G3
      - spwm_dff carried 0.3 pF on each of its six nodes for the simulator's
        sake, and 3 of 49 CI converter runs still counted selector faults.
