@@ -221,10 +221,22 @@ extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specifica
      - 0 us
      - 0 us
      - 0 us
+   * - Peak inductor current at the upper VE clamp
+     - DC, VBAT 3.6 V (own row)
+     - 0.34 A within 20 %
+     - 0.332 A
+     - 0.309 A
+     - 0.370 A
 
 The PMOS on-resistance misses its limit at tt and ff_hot after three
 recorded attempts (design notes, PMOS on-resistance still over its limit);
 the converter rows above are met with it.
+
+The upper VE clamp sits at VC0 plus a fixed 0.47 V, so the peak current it
+allows moves only with the sense resistor. The figure is taken at DC, and
+the ramp and the comparator delay add up to about 15 mA at VBAT 4.2 V and
+VPOS 2.0 V. Use an inductor rated for at least 0.45 A of saturation
+current, which covers the row's upper bound of 0.408 A with that margin.
 
 Loop and load step (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,12 +451,9 @@ The list of open items, with their reasons, is signoff/pending, which every
 CI run prints. The main ones for a user are:
 
 * The PMOS on-resistance is 0.469 ohm at tt against 0.45 ohm.
-* At ss_cold and 50 mA VPOS settles about 0.9 % low (within the 3 % row).
 * The block rows of blanking, ramp slope and VCO law hold with an ideal
   5 uA bias, and the bias cell's currents spread 3.65 to 7.31 uA over the
   corners.
-* The peak inductor current is limited only by the upper VE clamp, about
-  0.21 A at ss_cold and 0.45 A at ff_hot.
 * At the crossings (for example slow, 85 C and 3.3 V) the switch
   on-resistance, the VCO law and the driver's dead time miss their rows;
   see the crossings document.
