@@ -222,7 +222,7 @@ extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specifica
      - 0 us
      - 0 us
    * - Peak inductor current at the upper VE clamp
-     - DC, VBAT 3.6 V (own row)
+     - DC, the corner's VBAT (own row)
      - 0.34 A within 20 %
      - 0.332 A
      - 0.309 A
