@@ -35,15 +35,15 @@ Vfb fb 0 1.0
 Vpark park 0 0
 Xea vdd 0 vref fb ve vc0 park 0 ib_ea ea
 
-* Second EA held at a VE level by its own FB, for the clamp's knee
-* FB moves 1 V a volt of VE error, so VE stays within a few mV of ve_knee.
-Vve_knee ve_knee 0 0.4
-Bfb_knee fb_knee 0 v = 1.2 + v(ve_held) - v(ve_knee)
-Xknee vdd 0 vref fb_knee ve_held vc0 park 0 ib_vco ea
+* Second EA with VE forced, for the clamp's knee
+* The clamp pair and its mirror read VE alone, so a source on VE sets the
+* level without closing a loop around the amplifier.
+Vve_knee ve_held 0 0.4
+Xknee vdd 0 vref vref ve_held vc0 park 0 ib_vco ea
 
 .control
 save v(ve) v(vc) v(vc0) v(xea.lh) v(xea.lv) v(xea.vx) v(xea.lt) v(xea.lp) v(xea.ll) i(vsw_sense) i(vref)
-save v(ve_held) v(fb_knee) v(xknee.uc) @m.xknee.xmud.msky130_fd_pr__nfet_01v8_lvt[id]
+save v(ve_held) v(xknee.uc) @m.xknee.xmud.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * Take the clamp level and VC at 100 mA
 op
@@ -78,15 +78,33 @@ echo "h_above_vc0_v = $&offset"
 echo "peak_limit_a = $&limit"
 
 * Sweep the held VE through H and find where the clamp draws 10 nA
-* The sweep spans H - 50 mV to H + 20 mV only, because each point of it needs
-* gmin stepping and at ff_hot source stepping as well.
 alter iload dc = 100m
 let knee_start = $h_node - 0.05
 let knee_stop = $h_node + 0.02
-dc vve_knee $&knee_start $&knee_stop 1m
-print v(ve_held) v(fb_knee) @m.xknee.xmud.msky130_fd_pr__nfet_01v8_lvt[id] v(xknee.uc) > knee_curve.txt
+* Each point falls back to gmin stepping, so the sweep takes 5 mV steps and
+* the knee is interpolated on the logarithm of the clamp current, which is
+* exponential in VE there.
+dc vve_knee $&knee_start $&knee_stop 5m
+print v(ve_held) @m.xknee.xmud.msky130_fd_pr__nfet_01v8_lvt[id] v(xknee.uc) > knee_curve.txt
 let iclamp = @m.xknee.xmud.msky130_fd_pr__nfet_01v8_lvt[id]
-meas dc knee_v when iclamp=10n rise=1
+let level = log10(abs(iclamp) + 1e-18)
+let held = v(ve_held)
+let points = length(level)
+let index = 1
+let knee_v = -1
+while index < points
+  if level[index] >= -8
+    if level[index - 1] < -8
+      let fraction = (-8 - level[index - 1]) / (level[index] - level[index - 1])
+      let knee_v = held[index - 1] + fraction * (held[index] - held[index - 1])
+    end
+    let index = points
+  end
+  let index = index + 1
+end
+if knee_v < 0
+  echo "peak_limit: error: the clamp current does not cross 10 nA in the sweep"
+end
 let knee_above_vc0 = knee_v - $vc0_node
 echo "knee_above_vc0_v = $&knee_above_vc0"
 .endc
