@@ -2,51 +2,71 @@ akispwm selector flop recovery from clear
 .include cells/spwm_logic.sp
 .param tclear = 20n
 
-* supply
+* supply and static pins
+* CMP high keeps the latch reset, so no set clears the flops again.
 vvdd vdd 0 {vdd}
+ven en 0 {vdd}
+vbok bias_ok 0 {vdd}
+vcmp cmp 0 {vdd}
+vforce force 0 0
+vzc zc 0 0
+vdim2 dim2 0 0
+vdim1 dim1 0 0
+vdim0 dim0 0 0
 
-* release the clear through the logic's clear gate
-vrelease release 0 pwl(0 {vdd} {tclear} {vdd} {tclear + 0.2n} 0)
-xclr release 0 0 0 0 vdd vdd clear_b sky130_fd_sc_hd__nor3_1
+* release the clear through BLANK, which holds it from the start
+vblank blank 0 pwl(0 {vdd} {tclear} {vdd} {tclear + 0.2n} 0)
 
-* flop on CLK, and the three other flops on the clear net as its load
-xff vdd 0 clk vdd clear_b vdd q q_n spwm_dff side=7
-xload1 vdd 0 0 vdd clear_b vdd load1 load1_n spwm_dff
-xload2 vdd 0 0 vdd clear_b vdd load2 load2_n spwm_dff
-xload3 vdd 0 0 vdd clear_b vdd load3 load3_n spwm_dff
-
-* CLK through 50 ohm, 0.5 ns edges, delay set in the sweep
+* CLK and CKV through 50 ohm, 0.5 ns edges, one delay set in the sweep
 vclk clk_source 0 pulse(0 {vdd} {tclear} 0.5n 0.5n 100n 400n)
 rclk clk_source clk 50
+vckv ckv_source 0 pulse(0 {vdd} {tclear} 0.5n 0.5n 100n 400n)
+rckv ckv_source ckv 50
+
+* the logic, with the flops on CLK and CKV and the timeout flops on the clear net
+xdut vdd 0 clk ckv force en bias_ok cmp blank zc dim2 dim1 dim0
++ on ls park vco_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 spwm_logic
 
 .option method=gear
-.ic v(q)=0 v(q_n)={vdd}
+.ic v(xdut.q)=0 v(xdut.q_n)={vdd}
 .csparam vdd_level = {vdd}
 .csparam tclear_level = {tclear}
 .control
-* Sweep the CLK edge across the clear's release
-* Each run moves the CLK edge by the offset after the release starts. The
-* recovery time is the smallest CLK-after-clear_b time, both at VDD/2, from
-* which every later edge sets the flop.
+* Sweep both clock edges across the clear's release
+* Each run moves the two edges together by the offset after the release
+* starts. A flop's recovery time is the smallest edge-after-clear_b time, both
+* at VDD/2, from which every later edge sets it, and its clock to q is the
+* largest over the edges it takes. The recovery starts at 1 us, so a flop that
+* takes no edge fails its row.
 let half = vdd_level / 2
-set recovery = -1
+set recovery = 1e-6
 set clock_to_q_max = 0
 set taken_all = 1
-foreach offset 3.0n 2.8n 2.6n 2.4n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4n 1.3n 1.2n 1.1n 1.0n 0.9n 0.8n 0.7n 0.6n 0.5n 0.4n 0.3n 0.2n 0.1n 0.0n -0.2n -0.4n
+set ckv_recovery = 1e-6
+set ckv_clock_to_q_max = 0
+set ckv_taken_all = 1
+foreach offset 12n 9n 7n 6n 5n 4n 3n 2.6n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4n 1.3n 1.2n 1.1n 1.0n 0.9n 0.8n 0.7n 0.6n 0.5n 0.4n 0.2n 0.0n -0.4n
   let edge = tclear_level + $offset
   set edge = "$&edge"
   alter @vclk[pulse] = [ 0 $&vdd_level $edge 0.5n 0.5n 100n 400n ]
-  tran 5p 100n
-  meas tran t_release when v(clear_b)=$&half rise=1
+  alter @vckv[pulse] = [ 0 $&vdd_level $edge 0.5n 0.5n 100n 400n ]
+  tran 20p 100n
+  meas tran t_release when v(xdut.clear_b)=$&half rise=1
   meas tran t_edge when v(clk)=$&half rise=1
-  meas tran q_end find v(q) at=95n
+  meas tran t_ckv_edge when v(ckv)=$&half rise=1
+  meas tran q_end find v(xdut.q_clk) at=95n
+  meas tran q_vco_end find v(xdut.q_vco) at=95n
   let separation = t_edge - t_release
   set separation = "$&separation"
+  let ckv_separation = t_ckv_edge - t_release
+  set ckv_separation = "$&ckv_separation"
+
+  * flop on CLK
   if q_end > half
-    meas tran t_q when v(q)=$&half rise=1
+    meas tran t_q when v(xdut.q_clk)=$&half rise=1
     let clock_to_q = t_q - t_edge
     set clock_to_q = "$&clock_to_q"
-    echo "offset $offset: edge $separation s after clear_b, taken, clock to q $clock_to_q s"
+    echo "offset $offset: CLK edge $separation s after clear_b, taken, clock to q $clock_to_q s"
     if $taken_all > 0
       set recovery = "$separation"
     end
@@ -54,13 +74,32 @@ foreach offset 3.0n 2.8n 2.6n 2.4n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4n 1.3n 
       set clock_to_q_max = "$clock_to_q"
     end
   else
-    echo "offset $offset: edge $separation s after clear_b, not taken"
+    echo "offset $offset: CLK edge $separation s after clear_b, not taken"
     set taken_all = 0
+  end
+
+  * flop on CKV
+  if q_vco_end > half
+    meas tran t_q_vco when v(xdut.q_vco)=$&half rise=1
+    let ckv_clock_to_q = t_q_vco - t_ckv_edge
+    set ckv_clock_to_q = "$&ckv_clock_to_q"
+    echo "offset $offset: CKV edge $ckv_separation s after clear_b, taken, clock to q $ckv_clock_to_q s"
+    if $ckv_taken_all > 0
+      set ckv_recovery = "$ckv_separation"
+    end
+    if ckv_clock_to_q > $ckv_clock_to_q_max
+      set ckv_clock_to_q_max = "$ckv_clock_to_q"
+    end
+  else
+    echo "offset $offset: CKV edge $ckv_separation s after clear_b, not taken"
+    set ckv_taken_all = 0
   end
   destroy all
 end
 let recovery_ns = $recovery * 1e9
 let clock_to_q_ns = $clock_to_q_max * 1e9
-print recovery_ns clock_to_q_ns
+let ckv_recovery_ns = $ckv_recovery * 1e9
+let ckv_clock_to_q_ns = $ckv_clock_to_q_max * 1e9
+print recovery_ns clock_to_q_ns ckv_recovery_ns ckv_clock_to_q_ns
 .endc
 .end
