@@ -203,7 +203,7 @@ Why the views differ
 The transistor view is written for ngspice, not for layout. Its flip-flops
 are six static NAND3 gates instead of the kit's dfrtp and dfbbp, whose nodes
 of 1 to 3 fF a long simulator time step could flip without the truncation
-error control noticing. For the same reason it places 0.1 to 0.3 pF MIM
+error control noticing. For the same reason it places 0.06 to 0.3 pF MIM
 capacitors on every flip-flop node and on both latch nodes. These set its
 timing (clock to output up to about 18 ns at ss_cold) but not its function.
 The synthesised view needs none of them, because a digital simulator and

@@ -61,6 +61,10 @@ module spwm_logic (
   always_comb set_b = ~(q_edge | BLANK);
 
   // register an edge of each set clock
+  // The transistor view carries a MIM capacitor of 0.06 to 0.3 pF on every node
+  // of these flops. It is there for ngspice, whose long time steps in the
+  // converter runs could flip a node of a few fF with no input moving, and it
+  // has no counterpart here or in the flow.
   always_ff @(posedge CLK or negedge clear_b)
     if (!clear_b) q_clk <= 1'b0;
     else q_clk <= 1'b1;
