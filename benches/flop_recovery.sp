@@ -36,8 +36,9 @@ xdut vdd 0 clk ckv force en bias_ok cmp blank zc dim2 dim1 dim0
 * Each run moves the two edges together by the offset after the release
 * starts. A flop's recovery time is the smallest edge-after-clear_b time, both
 * at VDD/2, from which every later edge sets it, and its clock to q is the
-* largest over the edges it takes. The recovery starts at 1 us, so a flop that
-* takes no edge fails its row.
+* largest over the edges it takes. The sweep stops after three runs in which
+* neither flop took its edge. A flop that takes no edge, or every edge of the
+* sweep, gets a recovery of 1 us, so that its row fails.
 let half = vdd_level / 2
 set recovery = 1e-6
 set clock_to_q_max = 0
@@ -45,12 +46,14 @@ set taken_all = 1
 set ckv_recovery = 1e-6
 set ckv_clock_to_q_max = 0
 set ckv_taken_all = 1
-foreach offset 12n 9n 7n 6n 5n 4n 3n 2.6n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4n 1.3n 1.2n 1.1n 1.0n 0.9n 0.8n 0.7n 0.6n 0.5n 0.4n 0.2n 0.0n -0.4n
+set untaken_runs = 0
+foreach offset 12n 5n 3n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4n 1.3n 1.2n 1.1n 1.0n 0.9n 0.8n 0.7n 0.6n 0.5n 0.4n 0.3n 0.2n 0.1n 0.0n -0.1n -0.2n -0.3n -0.4n -0.5n -0.6n -0.7n -0.8n -0.9n -1.0n -1.1n -1.2n -1.3n -1.4n -1.5n -1.6n -1.7n -1.8n -1.9n -2.0n -2.1n -2.2n -2.3n -2.4n -2.5n -2.6n -2.7n -2.8n -2.9n -3.0n
+  set taken_now = 0
   let edge = tclear_level + $offset
   set edge = "$&edge"
   alter @vclk[pulse] = [ 0 $&vdd_level $edge 0.5n 0.5n 100n 400n ]
   alter @vckv[pulse] = [ 0 $&vdd_level $edge 0.5n 0.5n 100n 400n ]
-  tran 20p 100n
+  tran 50p 100n
   meas tran t_release when v(xdut.clear_b)=$&half rise=1
   meas tran t_edge when v(clk)=$&half rise=1
   meas tran t_ckv_edge when v(ckv)=$&half rise=1
@@ -67,6 +70,7 @@ foreach offset 12n 9n 7n 6n 5n 4n 3n 2.6n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4
     let clock_to_q = t_q - t_edge
     set clock_to_q = "$&clock_to_q"
     echo "offset $offset: CLK edge $separation s after clear_b, taken, clock to q $clock_to_q s"
+    set taken_now = 1
     if $taken_all > 0
       set recovery = "$separation"
     end
@@ -84,6 +88,7 @@ foreach offset 12n 9n 7n 6n 5n 4n 3n 2.6n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4
     let ckv_clock_to_q = t_q_vco - t_ckv_edge
     set ckv_clock_to_q = "$&ckv_clock_to_q"
     echo "offset $offset: CKV edge $ckv_separation s after clear_b, taken, clock to q $ckv_clock_to_q s"
+    set taken_now = 1
     if $ckv_taken_all > 0
       set ckv_recovery = "$ckv_separation"
     end
@@ -95,6 +100,25 @@ foreach offset 12n 9n 7n 6n 5n 4n 3n 2.6n 2.2n 2.0n 1.9n 1.8n 1.7n 1.6n 1.5n 1.4
     set ckv_taken_all = 0
   end
   destroy all
+
+  * stop once both flops have missed three edges in a row
+  if $taken_now > 0
+    set untaken_runs = 0
+  else
+    let untaken = $untaken_runs + 1
+    set untaken_runs = "$&untaken"
+  end
+  if $untaken_runs > 2
+    break
+  end
+end
+
+* fail a flop whose boundary the sweep did not reach
+if $taken_all > 0
+  set recovery = 1e-6
+end
+if $ckv_taken_all > 0
+  set ckv_recovery = 1e-6
 end
 let recovery_ns = $recovery * 1e9
 let clock_to_q_ns = $clock_to_q_max * 1e9

@@ -26,13 +26,13 @@ xsetn q_edge BLANK VSS VSS VDD VDD set_b sky130_fd_sc_hd__nor2_1
 * selector flip-flops, D tied high
 * With 0.3 pF a node, a clear released just before a clock edge at ss_cold
 * took four node edges of 8 to 10 ns (n4, n1, n2, then Q), so the output rose
-* over 20 ns late. Both selector flops now carry 0.06 pF (side 5 um) on those
-* four nodes and keep 0.3 pF on n3 and QB. The slow n3 lets n4 win the race
-* after a clear, so a flop takes an edge up to about 1 ns before clear_b
-* reaches VDD/2 and answers it within 11 ns at ss_cold. With 0.1 pF on every
-* node the flop on CKV set with CKV still high at ff_hot, in a time step in
-* which the VCO's restore stage switched.
-xffclk VDD VSS CLK VDD clear_b VDD q_clk q_clk_n spwm_dff side=5
+* over 20 ns late. Both selector flops carry 0.06 pF (side 5 um) on n2, n4 and
+* Q and keep 0.3 pF on n3 and QB. The slow n3 lets n4 win the race after a
+* clear, so a flop takes an edge up to about 1 ns before clear_b reaches VDD/2.
+* The flop on CKV keeps 0.3 pF on n1 as well, because with 0.1 pF there, and
+* again with 0.06 pF, q_vco pulsed at ff_hot with CKV high and no edge. Its
+* slow n1 brings its clock to output after a clear close to 20 ns at ss_cold.
+xffclk VDD VSS CLK VDD clear_b VDD q_clk q_clk_n spwm_dff side=5 guard=5
 xffvco VDD VSS CKV VDD clear_b VDD q_vco q_vco_n spwm_dff side=5
 xforce q_vco FORCE_PWM VSS VSS VDD VDD q_vco_eff sky130_fd_sc_hd__or2_1
 
@@ -88,7 +88,7 @@ xsel7 DIM_P2 DIM_P1 DIM_P0 VSS VSS VDD VDD SEL7 sky130_fd_sc_hd__and3_1
 * charge moved that the simulator's truncation-error control did not see it.
 * Here every node is a static gate output: n1/n2 and n3/n4 are the input
 * latches, Q/QB the output latch.
-.subckt spwm_dff VDD VSS CLK D RB SB Q QB side=12 hold=12
+.subckt spwm_dff VDD VSS CLK D RB SB Q QB side=12 hold=12 guard=12
 xn1 SB n4 n2 VSS VSS VDD VDD n1 sky130_fd_sc_hd__nand3_1
 xn2 n1 CLK RB VSS VSS VDD VDD n2 sky130_fd_sc_hd__nand3_1
 xn3 n2 CLK n4 VSS VSS VDD VDD n3 sky130_fd_sc_hd__nand3_1
@@ -98,9 +98,9 @@ xqb Q n3 RB VSS VSS VDD VDD QB sky130_fd_sc_hd__nand3_1
 * about 0.3 pF on every node (MIM, 12 um by 12 um by default)
 * A change of state then moves about 0.54 pC, so a latch holds while Newton's
 * iterates swing elsewhere in a long time step. At ss_cold each node edge
-* takes 8 to 10 ns, so clock to output is about 18 ns there. side sets n1, n2,
-* n4 and Q, the path from a clock edge after a clear, and hold sets n3 and QB.
-XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+* takes 8 to 10 ns, so clock to output is about 18 ns there. guard sets n1,
+* hold sets n3 and QB, and side sets n2, n4 and Q.
+XC1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w={guard} l={guard}
 XC2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 XC3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w={hold} l={hold}
 XC4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}

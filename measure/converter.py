@@ -141,14 +141,15 @@ def selector_faults(waves, delay=20e-9, recovery=1e-9):
 
     Each flop (q_clk on clk, q_vco on ckv) must rise within delay of a rising
     clock edge, only while clear_b is high and its output is low, and fall only
-    while clear_b is low. The flops take up to 11 ns from clock to output at
-    ss_cold, also for an edge just after a clear, and clock edges are at least
-    400 ns apart, so 20 ns separates a late edge from one with no clock. A flop
-    is armed once clear_b has been high for its recovery time, which
-    flop_recovery prints for both flops (below zero, because they take an edge
-    up to about 1 ns before clear_b reaches VDD/2). An edge that comes sooner
-    after the clear may set the flop or not. An edge less than delay before the
-    end of the record is not judged, because its answer may fall after the run.
+    while clear_b is low. flop_recovery keeps the flops' clock to output within
+    delay at every corner, also for an edge just after a clear, and clock edges
+    are at least 400 ns apart, so 20 ns separates a late edge from one with no
+    clock. A flop is armed once clear_b has been high for its recovery time,
+    which flop_recovery prints for both flops (below zero, because they take an
+    edge up to about 1 ns before clear_b reaches VDD/2). An edge that comes
+    sooner after the clear may set the flop or not. An edge less than delay
+    before the end of the record is not judged, because its answer may fall
+    after the run.
     """
     time = waves["time"]
     half = 0.5 * waves["vdd"]
