@@ -600,7 +600,48 @@ Selector clear released at a CLK edge
    edge moves the next set to the following CLK edge. selector_faults now
    counts a missed edge only when clear_b has been high for 1 ns, and the
    rows flop_recovery (at most 1 ns) and flop_clock_to_q (at most 20 ns,
-   the measure's window) keep that window true of the circuit.
+   the measure's window) keep that window true of the circuit. These
+   figures came from a bench that drove the clear gate alone, loaded by the
+   other three flops; the bench now drives the whole logic (next entry).
+
+Flop on CKV late after a clear
+   In three runs at ss_cold the flop on CKV, with 0.3 pF on each node, rose
+   20.2, 20.8 and 23.8 ns after its edge when the clear had ended 2.9 to
+   6.6 ns before it, past the 20 ns window of selector_faults. flop_recovery
+   now sweeps both selector flops through the whole spwm_logic cell, with
+   the clear released through BLANK, in 0.1 ns steps until neither flop
+   takes three edges in a row. With 0.3 pF on every node the flop on CKV
+   answered an edge 0.9 ns after the clear in 50.6 ns at ss_cold. Both flops
+   now carry 0.06 pF on n2, n4 and Q and 0.3 pF on n3 and QB, so the slow n3
+   lets n4 win the race after a clear, and the flop on CKV keeps 0.3 pF on
+   n1 as well, because with 0.06 pF there q_vco pulsed with no CKV edge in
+   vpos at ff_hot (codes 5 and 7, two faults each). ``signoff sim
+   signoff/akispwm.toml flop_recovery --corner C`` (schematic) reads a
+   recovery of -1.19, -1.16 and -0.83 ns for both flops (each takes an edge
+   up to about 1 ns before clear_b reaches VDD/2), and a clock to output of
+   14.3, 6.9 and 3.5 ns (CLK) and 19.85, 9.5 and 5.3 ns (CKV) at ss_cold, tt
+   and ff_hot. The CKV figure at ss_cold is set by the flop's metastability
+   next to the boundary, so it depends on where the sweep's grid falls and
+   has only 0.15 ns of margin to the 20 ns window. A stronger gate on n1
+   (nand3_2) with the 0.3 pF kept was not tried. 0.1 pF with 0.3 pF on n3
+   and QB read 20.09 ns there. load50 at ss_cold and ff_hot, load5 at
+   ff_hot and vpos at ff_hot (codes 0, 2, 3, 5, 6 and 7) counted no
+   selector fault with the repaired flops.
+
+Logic node capacitors kept
+   The node capacitors of spwm_dff exist so that the simulator's
+   truncation-error control sees each latch turn. In a paired run of load50
+   at ff_hot (``signoff sim signoff/akispwm.toml load50 --corner ff_hot``,
+   schematic), the present circuit settled with no selector fault in
+   113,932 Newton iterations, while the same circuit with every spwm_dff
+   capacitor removed counted 55 faults and did not settle (3.01 mV drift,
+   5.55 mV ripple) in 99,427 iterations, 12 % fewer. They stay. Their MIM
+   area in the logic is 3,585 um2, of which 98 um2 is the latch. The review
+   bench logic_power (``signoff sim benches/review.toml logic_power --corner
+   tt``) reads the logic's supply power at tt as 8.16 uW at a 300 kHz set
+   rate and 16.3 uW at 1 MHz, against 0.48 and 1.33 uW with each capacitor
+   at 1 aF, so they cost 7.7 to 15.0 uW (15 to 26 pJ a set). The
+   SystemVerilog view carries none of them, and its source says why.
 
 Review decks started at tt levels
    The review decks started VE and VPOS from an initial condition typed at

@@ -401,31 +401,23 @@ Review of the corners work (G1 to G5)
      - spwm_dff carried 0.3 pF on each of its six nodes for the simulator's
        sake, and 3 of 49 CI converter runs still counted selector faults.
      - serious
-     - Decided by the runs in the simulation cost document and the design
-       notes: the converter benches take a 5 ns step limit, which their
-       accuracy needs anyway (the 10 ns steps moved fsw by 2.7 % at ff_hot).
-       The flops on CKV, ZC and the timeout keep 0.3 pF a node, because
-       with 0.1 pF the flop on CKV set with no clock edge at ff_hot. The
-       flop on CLK carries 0.1 pF, because at 0.3 pF a clear released just
-       before a CLK edge made q_clk 21 ns late at ss_cold. The latch drives
-       ON from q_n. MIM area of the logic: about 3,850 um2 (24 flop nodes of
-       144 um2, 6 of 49 um2 and 2 latch nodes of 49 um2), half the drawn
-       sense core, a figure for the datasheet.
-     - selector_faults in the CI run before the C1 precharge: 0 in all 49
-       converter runs; in the run after it, 2 in load50 at ss_cold (F6). In
-       about 100 other runs with the present logic one fault was counted,
-       where the selector clear ended within 0.1 ns of a CLK edge. The
-       flop_recovery bench shows that edge inside the flop's recovery time
-       (0.17 / 0.32 / 0.66 ns at ff_hot / tt / ss_cold, clock to output at
-       most 11.9 ns), where a flop may set or not, so selector_faults now
-       counts a missed edge only after 1 ns of clear (rows flop_recovery
-       and flop_clock_to_q, met; pytest cases for an edge 0.5 and 3 ns
-       after the clear).
-       review_code0 at ss_cold, in a run with an earlier start than the
-       one recorded under C2, counted 4: the flop on CKV (0.3 pF a node, not
-       the flop that flop_recovery measures) rose 20.2 and 20.8 ns after its
-       edge, each rise counted twice, where the clear had ended 6.6 and
-       5.9 ns before the edge. Listed as open.
+     - Kept, with figures (design notes, logic node capacitors kept):
+       without them load50 at ff_hot counted 55 selector faults and did not
+       settle, for 12 % fewer Newton iterations. They take 3,585 um2 of MIM
+       and 7.7 to 15.0 uW at tt (logic_power), and the SystemVerilog source
+       says why the transistor view carries them. The converter benches keep
+       the 5 ns step limit that their accuracy needs (simulation cost
+       document). The flop on CKV, late after a clear at ss_cold, now has
+       0.06 pF on n2, n4 and Q and 0.3 pF on n1, n3 and QB (design notes,
+       flop on CKV late after a clear).
+     - flop_recovery sweeps both selector flops through the whole logic
+       (``signoff sim signoff/akispwm.toml flop_recovery --corner C``,
+       schematic): recovery -1.19 / -1.16 / -0.83 ns, clock to output of
+       the flop on CKV 19.85 / 9.5 / 5.3 ns at ss_cold / tt / ff_hot, rows
+       flop_ckv_recovery (at most 1 ns) and flop_ckv_clock_to_q (at most
+       20 ns) met, with 0.15 ns of margin at ss_cold. selector_faults 0 in
+       load50 at ss_cold and ff_hot, load5 at ff_hot and vpos at ff_hot with
+       the repaired flops; the CI run is the test of every converter run.
    * - G4
      - The review decks start VE and VPOS at tt levels, so at ss_cold and
        ff_hot their first tens of microseconds are a start transient.
