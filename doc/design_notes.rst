@@ -114,6 +114,25 @@ Lower clamp held VE above the skip level
    --samples 0 --at load_ma=L`` and ``signoff sim signoff/akispwm.toml load5
    --corner tt --samples 0``.
 
+VE wound down under the VCO threshold
+   After a DIM_P step from 5 to 2 at 20 mA the load discharges VPOS for
+   about 150 us, and VE sat on the lower clamp at 0.92 VC0, about 0.11 V
+   under the VCO threshold VT where SPWM sets stop. When VPOS reached the new
+   code VE had to climb all of that before the first pulse, and VPOS
+   undershot by 2.82 % at tt (review_dim, C1 at 31 pF). In SPWM the clamp
+   now reads M = 1.33 VC0 from a tap of the level divider, 16 to 41 mV under
+   VT (VT is 1.44 to 1.49 VC0 over the corners in the model bench), and
+   with FORCE_PWM it still reads 0.92 VC0, because there the sets stop at
+   VC0 and the skip at no load needs VE below it. FORCE_PWM selects the tap
+   through two small NMOS switches at the clamp pair's gate. With the large
+   FB error of the step VE sits about 40 mV under M (0.229 to 0.266 V at
+   tt), so the first pulse still comes 26 us after VPOS crosses the new
+   code, and the rest of the undershoot is VE's climb through the network
+   to the 20 mA level. ``signoff sim benches/review.toml review_dim --corner
+   C`` (schematic) reads an undershoot of 2.12, 2.28 and 2.02 % at tt,
+   ss_cold and ff_hot. A sharper clamp knee (a larger tail and mirror) would
+   raise the clamp loop's gain by the same factor and was not tried.
+
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
 

@@ -346,13 +346,15 @@ change (the CI run).
    * - F11
      - A DIM_P step from 5 to 2 at 20 mA undershot the new code by 2.35 %.
      - serious
-     - F1's faster zero. The lower VE clamp was not moved.
-     - review_dim (5 to 2 and back at 20 mA, make review) at tt, ss_cold
-       and ff_hot, started settled: undershoot 2.72, 2.78 and 2.73 %, error
-       10 us before the step back 1.15, 1.44 and 0.89 %, overshoot after it
-       1.53, 1.17 and 1.80 %, final error 0.58, 1.07 and 0.22 %. Every
-       excursion is within 3 %, but VPOS has not settled 10 us before either
-       step ends. Open (G1).
+     - F1's faster zero (C1 now 31 pF), and in SPWM a lower VE clamp at
+       1.33 VC0, under the VCO threshold (G1).
+     - review_dim (5 to 2 and back at 20 mA, ``signoff sim
+       benches/review.toml review_dim --corner C``, schematic with the sense
+       core extracted) at tt, ss_cold and ff_hot: undershoot 2.12, 2.28 and
+       2.02 %, error 10 us before the step back 0.94, 1.24 and 0.67 %,
+       overshoot after it 1.39, 1.17 and 1.45 %, final error 0.49, 0.48 and
+       0.43 %. Every excursion is within 3 %, but VPOS has not settled 10 us
+       before either step ends (G1).
 
 Review of the corners work (G1 to G5)
 -------------------------------------
@@ -374,17 +376,20 @@ Review of the corners work (G1 to G5)
        new code.
      - serious
      - The measurement reads each target 0.1 us after its edge starts. The
-       lower VE clamp now sits at 0.92 VC0 for the skip at no load (R6),
-       still about 0.1 V under the level where SPWM switching stops.
-     - pytest test_dim_target_read_after_its_edge (targets sampled inside
-       both edges must read 2.2 and 2.5 V): pass. review_dim at the three
-       corners (F11): after the step from 5 to 2 VE falls to a mean of 0.159,
-       0.104 and 0.225 V at tt, ss_cold and ff_hot, about 45 mV under VC0,
-       and no pulse issues from just after the step until 184 to 185 us, so
-       VPOS falls at the load's 2 mV/us to 2.7 to 2.8 % under the new code. After the step
-       back VE runs to the upper clamp (0.657, 0.480 and 0.866 V at most),
-       and at ss_cold VPOS is still 1.07 % over its code 100 us later. Open
-       for the clamp.
+       lower VE clamp now reads 1.33 VC0 in SPWM, 16 to 41 mV under the VCO
+       threshold where the sets stop, and 0.92 VC0 with FORCE_PWM, where
+       the sets stop at VC0, so the skip at no load is kept (design notes,
+       VE wound down under the VCO threshold).
+     - pytest test_dim_target_read_after_its_edge: pass. review_dim at
+       tt, ss_cold and ff_hot (F11): undershoot 2.12, 2.28 and 2.02 %
+       (2.82 % at tt with the old clamp and C1 at 31 pF), overshoot 1.39,
+       1.17 and 1.45 %, within 3 %. After the step from 5 to 2 at tt VE now
+       sits at 0.229 to 0.266 V instead of about 0.16 V, and the first pulse
+       comes 26 us after VPOS crosses the new code. review_skip at tt with
+       no load, run before the upper clamp changed: FORCE_PWM 4 pulses in
+       150 us, VPOS within 0.03 %; SPWM, started 2 % above the code, no
+       pulse, VE held at 0.26 V under the threshold. The steps 7 to 0 and
+       0 to 7 at 5 and 50 mA are not yet run at every corner. Open.
    * - G2
      - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
        about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
