@@ -73,8 +73,9 @@ Error amplifier, network and ladder
    from the same node, and FB obeys the current balance
    C2 d(VE - FB)/dt = -(v_C2 - v_C1)/R2 - (VPOS - FB)/R_top + FB/R_bottom.
    The ladder of ``R_LADDER`` is tapped at ``TAP``/(2.0 + 0.1 code), the code
-   being the one SEL line that is high. VE is held between ``CLAMP_LOW``
-   times VC0 and VC0 + ``CLAMP_HIGH_OFFSET``. While PARK is high, VE is held
+   being the one SEL line that is high. VE is held under VC0 +
+   ``CLAMP_HIGH_OFFSET`` and over ``CLAMP_LOW_SPWM`` times VC0 in SPWM, or
+   ``CLAMP_LOW`` times VC0 with FORCE_PWM. While PARK is high, VE is held
    at ``PARK_LEVEL`` times VC0 and C1 at VE - VREF, as the cell precharges it.
 
 Supplies
