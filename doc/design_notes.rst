@@ -700,7 +700,9 @@ VPOS low at ss_cold near the upper clamp
    the input mirror that keeps load50 0.9 % low at ss_cold. With the upper
    clamp at VC0 plus an offset (next entry), load50 at ss_cold reads 2.4994
    V, review_code0 there 1.9992 V (0.039 %) and review_ccm at code 7 0.016 %,
-   so the old clamp's knee was the cause. review_ccm at code 6 was not rerun.
+   so the old clamp's knee was the cause. review_ccm at code 6 (``signoff
+   sim benches/review.toml review_ccm --corner ss_cold --at vbat=3.3 --at
+   dim=6``) reads 0.058 % at 950 kHz, against 0.74 % before.
    load50's start levels at ss_cold were read again (VE 0.402 V, VPOS 3.1 mV
    above the balance).
 

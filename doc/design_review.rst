@@ -613,6 +613,12 @@ Codes 6 and 7 at VBAT 3.3 V and 50 mA (R4), review_ccm, last ten periods of
      - 0.12 %
      - 8.3
 
+These runs were made with the upper clamp at 3.15 VC0. With the clamp at VC0
+plus an offset (G2), the same runs at ss_cold read 13.6 mA at each set,
+2.94 % peak spread, 2.32 mV ripple, 950 kHz and 0.058 % for code 6, and
+14.5 mA at each set, 833 kHz and 0.016 % for code 7; ff_hot at code 7 reads
+0.11 %. The other rows were not rerun.
+
 FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
 
 .. list-table::
