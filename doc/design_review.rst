@@ -130,7 +130,10 @@ First review (R1 to R11)
        mA. After EN is released the largest VPOS error is 1.08 to 1.11 %,
        nearly all of it the 25 mV that the load takes while EN is low. Met.
        Before the precharge the overshoot was 1.40 to 3.05 %, with 3.05 % at
-       ff_hot and FORCE_PWM high.
+       ff_hot and FORCE_PWM high. With both clamps reworked (G1, G2),
+       review_powerup at ff_hot reads no overshoot, largest error 0.84 and
+       0.27 % and peak inductor current 106 and 60 mA with FORCE_PWM low and
+       high; the other corners and review_enable were not rerun.
    * - R8
      - At ss_cold a standard PMOS pair stops near 0.39 V of common mode and an
        NMOS pair starts near 0.85 V, so a VE range between them fails.
