@@ -17,6 +17,8 @@ CONDUCTING_A = 10e-3
 VBAT_TOLERANCE_V = 0.1
 TARGET_STEP_V = 0.05
 TARGET_EDGE_S = 0.1e-6
+DIM_BAND = 0.03
+DIM_MAX_STEPS = 2
 
 
 def nominal(waves):
@@ -193,6 +195,16 @@ def enable_figures(waves):
 
 
 # DIM_P step
+class NotGiven:
+    """A figure that the run cannot give, with the reason printed in its place."""
+
+    def __init__(self, reason):
+        self.reason = reason
+
+    def __repr__(self):
+        return f"NotGiven({self.reason!r})"
+
+
 def target_level(time, target, after):
     """The target's level once its edge at after has settled, and the end of that level."""
     at = after + TARGET_EDGE_S
@@ -202,39 +214,93 @@ def target_level(time, target, after):
     return level, (float(time[moved[0]]) if len(moved) else None)
 
 
-def dim_figures(waves, settle=10e-6):
-    """Undershoot after a step to a lower code, overshoot after the step back,
-    and the error over the last settle seconds before each step ends.
-
-    Each code's target is read TARGET_EDGE_S after its step starts, because a
-    sample inside the edge reads a level between the two codes.
-    """
-    time = waves["time"]
-    target = waves["target"]
-    vpos = waves["vpos"]
+def target_steps(time, target):
+    """Start, old level and new level of each step of the target."""
     left = np.nonzero(np.abs(target - target[0]) > TARGET_STEP_V)[0]
     if len(left) == 0:
-        raise MeasureError("0 target steps in the run, 2 needed")
-    down = float(time[left[0]])
-    low, up = target_level(time, target, down)
-    if up is None:
-        raise MeasureError("1 target step in the run, 2 needed")
-    high, third = target_level(time, target, up)
-    if third is not None:
-        raise MeasureError("more than 2 target steps in the run")
-    if up - down < 2 * settle or time[-1] - up < 2 * settle:
-        raise MeasureError("steps too close to each other or to the end of the run")
-    last_low = float(time[np.searchsorted(time, up) - 1])
-    between = (time > down) & (time < up)
-    after = time > up
-    return {
-        "low_target_v": low,
-        "high_target_v": high,
-        "undershoot_down_pct": max(0.0, (low - float(np.min(vpos[between]))) / low * 100.0),
-        "error_down_pct": error_pct(mean(time, vpos, last_low - settle, last_low), low),
-        "overshoot_up_pct": max(0.0, (float(np.max(vpos[after])) - high) / high * 100.0),
-        "error_up_pct": error_pct(mean(time, vpos, time[-1] - settle, time[-1]), high),
-    }
+        raise MeasureError("0 target steps in the run, 1 or 2 needed")
+    steps = []
+    start = float(time[left[0]])
+    old = float(target[0])
+    while start is not None:
+        if len(steps) == DIM_MAX_STEPS:
+            raise MeasureError(f"more than {DIM_MAX_STEPS} target steps in the run")
+        new, following = target_level(time, target, start)
+        steps.append((start, old, new))
+        start, old = following, new
+    return steps
+
+
+def settle_time(time, vpos, target, start):
+    """Time from start until vpos enters the band around target and stays in it to the end.
+
+    time and vpos cover the step alone. Returns NotGiven when VPOS never enters
+    the band, or leaves it again before the end.
+    """
+    band = DIM_BAND * target
+    outside = np.abs(vpos - target) > band
+    label = f"{100 * DIM_BAND:.3g} % of {target:.3g} V"
+    if np.all(outside):
+        return NotGiven(f"VPOS never enters {label}")
+    if outside[-1]:
+        return NotGiven(f"VPOS enters {label} but is outside it at the end")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+
+    # band edge crossed between the last sample outside and the next one
+    edge = target + np.sign(vpos[last] - target) * band
+    before, after = vpos[last] - edge, vpos[last + 1] - edge
+    fraction = before / (before - after) if before != after else 1.0
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    return 1e6 * (float(entry) - start)
+
+
+def step_excursions(vpos, target, down):
+    """Undershoot and overshoot of the new code, in percent, once VPOS has reached it."""
+    reached = np.nonzero(vpos <= target if down else vpos >= target)[0]
+    if len(reached) == 0:
+        missing = NotGiven(f"VPOS never reaches {target:.3g} V")
+        return missing, missing
+    after = vpos[reached[0]:]
+    return (100.0 * max(0.0, target - float(np.min(after))) / target,
+            100.0 * max(0.0, float(np.max(after)) - target) / target)
+
+
+def dim_figures(waves, settle=10e-6):
+    """Each DIM_P step of the run, one step or two (a step and the step back).
+
+    For each step, named down or up: how far VPOS passes under and over the
+    new code once it has reached it, the time from the step until VPOS is
+    within 3 % of the new code for good, and the error over the last settle
+    seconds before the next step or the end of the run. Each code's target is
+    read TARGET_EDGE_S after its step starts, because a sample inside the
+    edge reads a level between the two codes.
+    """
+    time = waves["time"]
+    vpos = waves["vpos"]
+    steps = target_steps(time, waves["target"])
+    ends = [start for start, _, _ in steps[1:]] + [float(time[-1])]
+    directions = ["down" if new < old else "up" for _, old, new in steps]
+    if len(set(directions)) < len(directions):
+        raise MeasureError(f"two target steps {directions[0]} in the run, one each way needed")
+
+    figures = {}
+    for (start, old, new), end, direction in zip(steps, ends, directions):
+        if end - start < 2 * settle:
+            raise MeasureError(f"the step {direction} at {start * 1e6:.4g} us is too close "
+                               "to the next step or to the end of the run")
+        inside = (time > start) & (time < end) if end < time[-1] else time > start
+        last = float(time[np.nonzero(inside)[0][-1]])
+        under, over = step_excursions(vpos[inside], new, direction == "down")
+        figures[f"step_{direction}_us"] = 1e6 * start
+        figures[f"from_{direction}_v"] = old
+        figures[f"target_{direction}_v"] = new
+        figures[f"undershoot_{direction}_pct"] = under
+        figures[f"overshoot_{direction}_pct"] = over
+        figures[f"settle_{direction}_us"] = settle_time(time[inside], vpos[inside], new, start)
+        figures[f"error_{direction}_pct"] = error_pct(mean(time, vpos, last - settle, last), new)
+    return figures
 
 
 BENCHES = {
@@ -274,7 +340,10 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, NotGiven):
+            print(f"{name}: {value.reason}")
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -153,14 +153,73 @@ def test_dim_target_read_after_its_edge():
     target = np.interp(time, [0, 10e-6, 10e-6 + 2e-9, 200e-6, 200e-6 + 2e-9, 300e-6],
                        [2.5, 2.5, 2.2, 2.2, 2.5, 2.5])
     figures = dim_figures_with_dips(time, target)
-    assert figures["low_target_v"] == pytest.approx(2.2, abs=1e-9)
-    assert figures["high_target_v"] == pytest.approx(2.5, abs=1e-9)
+    assert figures["target_down_v"] == pytest.approx(2.2, abs=1e-9)
+    assert figures["target_up_v"] == pytest.approx(2.5, abs=1e-9)
     assert figures["undershoot_down_pct"] == pytest.approx(2.0, abs=1e-6)
     assert figures["overshoot_up_pct"] == pytest.approx(1.0, abs=1e-6)
 
 
-def test_dim_single_step_fails():
+def test_dim_step_and_back_settle_at_once():
     time = np.arange(0.0, 300e-6, 0.1e-6)
-    target = np.where(time >= 10e-6, 2.2, 2.5)
-    with pytest.raises(MeasureError, match="1 target step"):
+    target = np.where((time >= 10e-6) & (time < 200e-6), 2.2, 2.5)
+    figures = dim_figures_with_dips(time, target)
+    assert figures["settle_down_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["settle_up_us"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["overshoot_down_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["undershoot_up_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# DIM_P single step, 2.7 to 2.0 V, within 3 % from 74 us
+def test_dim_single_step_down():
+    figures = review.dim_figures(case("review_dim_down.txt", "dim"))
+    assert figures["step_down_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["from_down_v"] == pytest.approx(2.7, abs=1e-6)
+    assert figures["target_down_v"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["settle_down_us"] == pytest.approx(64.0, abs=0.05)
+    assert figures["undershoot_down_pct"] == pytest.approx(1.5, abs=0.01)
+    assert figures["overshoot_down_pct"] == pytest.approx(0.58, abs=0.01)
+    assert figures["error_down_pct"] == pytest.approx(0.0, abs=0.01)
+    assert "step_up_us" not in figures
+
+
+def test_dim_settle_counts_the_last_entry():
+    waves = case("review_dim_down.txt", "dim")
+    late = (waves["time"] > 150e-6) & (waves["time"] < 151e-6)
+    waves["vpos"][late] = 2.1
+    figures = review.dim_figures(waves)
+    assert figures["settle_down_us"] == pytest.approx(141.0, abs=0.15)
+
+
+def test_dim_never_within_band_gives_no_number():
+    figures = review.dim_figures(case("review_dim_short.txt", "dim"))
+    assert isinstance(figures["settle_up_us"], review.NotGiven)
+    assert "never enters 3 % of 2.7 V" in figures["settle_up_us"].reason
+    assert isinstance(figures["overshoot_up_pct"], review.NotGiven)
+    assert figures["error_up_pct"] == pytest.approx(100 * (2.7 - 2.47) / 2.7, abs=0.05)
+    result = run_command("dim", "--waves", os.path.join(CASES, "review_dim_short.txt"))
+    assert result.returncode == 0
+    assert "settle_up_us: VPOS never enters 3 % of 2.7 V" in result.stdout
+    assert "settle_up_us =" not in result.stdout
+    assert "overshoot_up_pct =" not in result.stdout
+
+
+def test_dim_outside_band_at_the_end_gives_no_number():
+    waves = case("review_dim_down.txt", "dim")
+    waves["vpos"][waves["time"] > 240e-6] = 2.1
+    figures = review.dim_figures(waves)
+    assert isinstance(figures["settle_down_us"], review.NotGiven)
+    assert "outside it at the end" in figures["settle_down_us"].reason
+
+
+def test_dim_needs_a_step():
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    target = np.full_like(time, 2.5)
+    with pytest.raises(MeasureError, match="0 target steps"):
+        review.dim_figures({"time": time, "vpos": target.copy(), "target": target})
+
+
+def test_dim_three_steps_fail():
+    time = np.arange(0.0, 300e-6, 0.1e-6)
+    target = np.where(time < 10e-6, 2.5, np.where(time < 100e-6, 2.2, np.where(time < 200e-6, 2.5, 2.2)))
+    with pytest.raises(MeasureError, match="more than 2 target steps"):
         review.dim_figures({"time": time, "vpos": target.copy(), "target": target})

@@ -122,6 +122,34 @@ def enable_case():
     })
 
 
+def dim_case(name, vpos_of):
+    """DIM_P step at 10 us with a 2 ns target edge, 0.1 us samples and the edge's own samples."""
+    time = np.unique(np.concatenate((np.arange(0.0, 250e-6, 0.1e-6), [10e-6 + 1e-9, 10e-6 + 2e-9])))
+    old, new = vpos_of.codes
+    target = np.interp(time, [0, 10e-6, 10e-6 + 2e-9, 1.0], [old, old, new, new])
+    write(name, {"time": time, "vpos": vpos_of(time), "target": target})
+
+
+def falling_with_ring(time):
+    """2.7 V to 2.0 V: a 10 mV/us fall from 10 us to 1.97 V at 83 us (within 3 % from 74 us),
+    then a ring about 2.0 V of 30 mV, a 20 us decay and a 40 us period."""
+    since = np.maximum(time - 83e-6, 0.0)
+    ring = 2.0 - 0.03 * np.exp(-since / 20e-6) * np.cos(2 * np.pi * since / 40e-6)
+    fall = 2.7 - 10e3 * np.maximum(time - 10e-6, 0.0)
+    return np.where(time < 83e-6, fall, ring)
+
+
+falling_with_ring.codes = (2.7, 2.0)
+
+
+def rising_too_slowly(time):
+    """2.0 V to 2.7 V: a 2 mV/us climb from 10 us, 2.48 V at the end, never within 3 %."""
+    return 2.0 + 2e3 * np.maximum(time - 10e-6, 0.0)
+
+
+rising_too_slowly.codes = (2.0, 2.7)
+
+
 def main():
     step_case("review_step_decay.txt", 0.9)
     step_case("review_step_sustained.txt", 1.0)
@@ -130,6 +158,8 @@ def main():
     skip_case()
     powerup_case()
     enable_case()
+    dim_case("review_dim_down.txt", falling_with_ring)
+    dim_case("review_dim_short.txt", rising_too_slowly)
     print("writing review_truncated.txt")
     with open(os.path.join(HERE, "review_truncated.txt"), "w") as handle:
         handle.write(f"# {NOTE}\ntime on vpos vdd il vnom\n0 0 2.5 1.8 0 2.5\n1e-9 0 2.5 1.8\n")
