@@ -223,3 +223,36 @@ def test_dim_three_steps_fail():
     target = np.where(time < 10e-6, 2.5, np.where(time < 100e-6, 2.2, np.where(time < 200e-6, 2.5, 2.2)))
     with pytest.raises(MeasureError, match="more than 2 target steps"):
         review.dim_figures({"time": time, "vpos": target.copy(), "target": target})
+
+
+# start levels of a converter run
+def run_start_levels(*arguments, folder=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder:
+        environment["SIGNOFF_DIR"] = folder
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "start_levels.py"), *arguments],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_start_levels_print_the_last_set():
+    result = run_start_levels(os.path.join(CASES, "review_step_decay.txt"))
+    assert result.returncode == 0, result.stderr
+    assert "ve_last_v = 0.36" in result.stdout
+    assert "ve_move_last_mv = 0" in result.stdout
+    moved = [line for line in result.stdout.splitlines() if line.startswith("vpos_move_mv = ")]
+    assert len(moved) == 1
+    assert float(moved[0].split("=")[1]) == pytest.approx(-14.05, abs=0.01)
+
+
+def test_start_levels_read_the_run_folder(tmp_path):
+    missing = run_start_levels(folder=str(tmp_path))
+    assert missing.returncode == 1
+    assert "no such waveform file" in missing.stderr
+    assert run_start_levels().returncode == 1
+
+
+def test_start_levels_need_ve():
+    result = run_start_levels(os.path.join(CASES, "review_dim_short.txt"))
+    assert result.returncode == 1
+    assert "no vector on" in result.stderr
