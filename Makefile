@@ -45,12 +45,16 @@ signoff: layout
 
 # converter-level review benches at one corner (make review CORNER=ss_cold), not part of CI
 # Each bench writes to its own folder under build/review_CORNER, because signoff sim empties
-# its folder first. review_dim is the longest run, so it goes first.
+# its folder first. The code steps at 50 mA are the longest runs, so they go first. The step
+# from code 7 to 0 at 5 mA goes last: the load alone takes about 1.4 ms to discharge the output.
 REVIEW := benches/review.toml
 CORNER ?= tt
 REVIEW_JOBS ?= 3
 REVIEW_SIM = $(SIGNOFF) sim $(REVIEW) --corner $(CORNER) --samples 0 -j $(REVIEW_JOBS) --out build/review_$(CORNER)
 review: layout
+	$(REVIEW_SIM)/review_code_up50 review_code_step --at code_from=0 --at code_to=7 --at load_ma=50 --at vbat=3.3
+	$(REVIEW_SIM)/review_code_down50 review_code_step --at code_from=7 --at code_to=0 --at load_ma=50
+	$(REVIEW_SIM)/review_code_up5 review_code_step --at code_from=0 --at code_to=7 --at load_ma=5
 	$(REVIEW_SIM)/review_dim review_dim
 	$(REVIEW_SIM)/review_step review_step --at load_ma=5,20,35
 	$(REVIEW_SIM)/review_ccm review_ccm --at vbat=3.3 --at dim=6,7
@@ -58,6 +62,7 @@ review: layout
 	$(REVIEW_SIM)/review_powerup review_powerup --at forced=0,1
 	$(REVIEW_SIM)/review_enable review_enable
 	$(REVIEW_SIM)/review_code0 review_code0 --at vbat=4.2
+	$(REVIEW_SIM)/review_code_down5 review_code_step --at code_from=7 --at code_to=0 --at load_ma=5
 
 # efficiency over load and every DIM_P code at the typical corner, not part of CI
 # sweep-corners adds 5, 20 and 50 mA at code 5 at ss_cold and ff_hot, and 5 mA with
