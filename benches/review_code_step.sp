@@ -8,11 +8,13 @@ akispwm DIM_P step from one code to another at a fixed load
 .param en_start = 1
 .param en_time = 1n
 .param tstep = 10u
-.param tafter = 150u
 
 * Run past the step by the discharge and the settling
 * After a step down no pulse issues until the load alone has discharged the 10 uF
-* output to the new code, so that time is added to the run ahead of tafter.
+* output to the new code, so that time is added to the run ahead of tafter. A step
+* up at 50 mA climbs on the peak-current limit and was still 0.8 % low 150 us after
+* the step at tt, so it gets 250 us.
+.param tafter = {code_to > code_from ? (load_ma > 20 ? 250u : 150u) : 150u}
 .param tfall = {code_to < code_from ? 10u * 0.1 * (code_from - code_to) / iload : 0}
 .param tstop = {tstep + tfall + tafter}
 
@@ -31,11 +33,13 @@ akispwm DIM_P step from one code to another at a fixed load
 * borrows review_ccm's (same code, load and VBAT), ff_hot load50's (code 5)
 .param ve_7_50 = {vdd < 1.7 ? 0.427 : vdd > 1.9 ? 0.6045 : 0.5013}
 .param dvpos_7_50 = {vdd < 1.7 ? 0.2e-3 : vdd > 1.9 ? 1.8e-3 : 2.1e-3}
-* codes 0 and 7 at 5 mA: every corner borrows load5's (code 5)
-.param ve_0_5 = {vdd < 1.7 ? 0.2929 : vdd > 1.9 ? 0.4815 : 0.3752}
-.param dvpos_0_5 = {vdd < 1.7 ? -0.8e-3 : vdd > 1.9 ? -1.0e-3 : -0.5e-3}
-.param ve_7_5 = {vdd < 1.7 ? 0.2929 : vdd > 1.9 ? 0.4815 : 0.3752}
-.param dvpos_7_5 = {vdd < 1.7 ? -0.8e-3 : vdd > 1.9 ? -1.0e-3 : -0.5e-3}
+* code 0 at 5 mA: tt read from its run (0.3752 V and -0.5 mV at its start, --at
+* tstop=40e-6); ss_cold and ff_hot borrow load5's (code 5)
+.param ve_0_5 = {vdd < 1.7 ? 0.2929 : vdd > 1.9 ? 0.4815 : 0.3700}
+.param dvpos_0_5 = {vdd < 1.7 ? -0.8e-3 : vdd > 1.9 ? -1.0e-3 : 0.2e-3}
+* code 7 at 5 mA: as code 0 at 5 mA
+.param ve_7_5 = {vdd < 1.7 ? 0.2929 : vdd > 1.9 ? 0.4815 : 0.3769}
+.param dvpos_7_5 = {vdd < 1.7 ? -0.8e-3 : vdd > 1.9 ? -1.0e-3 : -0.9e-3}
 
 * Pick the start's levels
 .param heavy = {load_ma > 20 ? 1 : 0}
