@@ -12,9 +12,9 @@ akispwm DIM_P step from one code to another at a fixed load
 * Run past the step by the discharge and the settling
 * After a step down no pulse issues until the load alone has discharged the 10 uF
 * output to the new code, so that time is added to the run ahead of tafter. A step
-* up at 50 mA climbs on the peak-current limit and was still 0.8 % low 150 us after
-* the step at tt, so it gets 250 us.
-.param tafter = {code_to > code_from ? (load_ma > 20 ? 250u : 150u) : 150u}
+* up gets 250 us, because at tt and 50 mA VPOS was still 0.8 % low 150 us after the
+* step, and at 5 mA it overshot by 3 % and only the load brings it back.
+.param tafter = {code_to > code_from ? 250u : 150u}
 .param tfall = {code_to < code_from ? 10u * 0.1 * (code_from - code_to) / iload : 0}
 .param tstop = {tstep + tfall + tafter}
 
