@@ -79,7 +79,7 @@ echo "peak_limit_a = $&limit"
 
 * Sweep the held VE through H and find where the clamp draws 10 nA
 alter iload dc = 100m
-let knee_start = $h_node - 0.05
+let knee_start = $h_node - 0.15
 let knee_stop = $h_node + 0.02
 * Each point falls back to gmin stepping, so the sweep takes 5 mV steps and
 * the knee is interpolated on the logarithm of the clamp current, which is
@@ -104,8 +104,9 @@ while index < points
 end
 if knee_v < 0
   echo "peak_limit: error: the clamp current does not cross 10 nA in the sweep"
+else
+  let knee_above_vc0 = knee_v - $vc0_node
+  echo "knee_above_vc0_v = $&knee_above_vc0"
 end
-let knee_above_vc0 = knee_v - $vc0_node
-echo "knee_above_vc0_v = $&knee_above_vc0"
 .endc
 .end

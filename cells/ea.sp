@@ -139,16 +139,19 @@ XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
 * Upper clamp
-* MUB reads H and MUO sinks half the tail, so the clamp draws nothing from the
-* mirror diode until VE reaches H. MUD then sinks from the diode, the mirror
-* lifts n1 and turns M6 off. The tail of 5 uA and the 16x mirror take the
-* whole input tail within a few tens of mV above H.
-XMUT us pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* MUB reads H and MUO sinks a fifth of the tail, so the clamp starts to draw
+* from the mirror diode below H. MUD then sinks from the diode, the mirror
+* lifts n1 and turns M6 off, and VE sits a few tens of mV above H. The clamp
+* closes a loop around M6 and its Miller capacitor, so the gain of the pair
+* and the 8x mirror sets its bandwidth. A sharper knee (5 uA tail, half-tail
+* sink, 16x mirror) made VE oscillate between 0.37 and 0.95 V at about
+* 4 MHz on the clamp.
+XMUT us pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMUA VSS VE us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMUB uc lh us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMUO uc IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUO uc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMUC uc uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMUD nd uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XMUD nd uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 
 * Park follower
 * While the input pair is steered away, this pair pulls n1 down through MKD

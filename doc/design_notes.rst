@@ -133,6 +133,38 @@ VE wound down under the VCO threshold
    ss_cold and ff_hot. A sharper clamp knee (a larger tail and mirror) would
    raise the clamp loop's gain by the same factor and was not tried.
 
+Upper clamp oscillated on a code step
+   With the upper clamp's tail doubled to 5 uA, its offset sink at half the
+   tail and a 16x mirror, the clamp's knee sat within a few mV of H, but a
+   DIM_P step from 0 to 7 at 50 mA and VBAT 3.3 V at tt made VE swing
+   between 0.37 and 0.95 V at about 4 MHz, beyond the comparator's range,
+   and VPOS fell to 1.89 V over 250 us instead of rising. The clamp closes a
+   loop around M6 and its Miller capacitor, and with the larger pair current
+   and mirror ratio its crossover came far above the pole of the mirror
+   diode uc (about 4 MHz with MUD's 64 um2 of gate). The clamp has its
+   earlier sizes again (2.5 uA tail, offset sink of a fifth, 8x mirror), and
+   a 30 us run of the same step holds VE at 0.686 to 0.743 V, climbing VPOS at
+   about 7.8 mV/us (``signoff sim benches/review.toml review_code_step
+   --corner tt --at code_from=0 --at code_to=7 --at load_ma=50 --at
+   vbat=3.3 --at tstop=30e-6``, schematic). The knee is softer: the clamp
+   draws 10 nA 0.376, 0.383 and 0.368 V above VC0 at tt, ss_cold and ff_hot,
+   about 0.09 V under H, and the peak-current limit reads 0.341, 0.314 and
+   0.388 A (peak_limit). The peak_limit bench only solves operating points,
+   so it cannot see such an oscillation.
+
+Mismatch samples that start far from their VE
+   After the EA's clamps were reworked, the mismatch samples were drawn
+   afresh, because every added device takes its own draw. load5 sample 4 at
+   tt then settles with VE at 0.401 V and sample 8 at 0.339 V, against the
+   0.375 V start of every sample. The first pass of 6 us moved the start by
+   only 1.1 and -3.2 mV, because VE follows the integrator over tens of
+   microseconds, so sample 4 drifted -0.60 mV across its last ten periods at
+   50 us and sample 8 +0.42 mV, and a 70 us run of sample 8 still drifted
+   -0.91 mV, past a VPOS peak 5.8 mV over its level near 25 us. The same
+   result came with each of the flop, lower clamp and upper clamp changes
+   undone in turn in the sample's deck, so the draw and not a circuit change
+   moved it. A start that finds each sample's own VE is not built.
+
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
 
