@@ -160,10 +160,11 @@ Mismatch samples that start far from their VE
    only 1.1 and -3.2 mV, because VE follows the integrator over tens of
    microseconds, so sample 4 drifted -0.60 mV across its last ten periods at
    50 us and sample 8 +0.42 mV, and a 70 us run of sample 8 still drifted
-   -0.91 mV, past a VPOS peak 5.8 mV over its level near 25 us. The same
-   result came with each of the flop, lower clamp and upper clamp changes
-   undone in turn in the sample's deck, so the draw and not a circuit change
-   moved it. A start that finds each sample's own VE is not built.
+   -0.91 mV, past a VPOS peak 5.8 mV over its level near 25 us. With the
+   flop change, the lower clamp's selection and the upper clamp's sharper
+   knee each undone in turn in sample 4's deck, it drifted -0.60 to -0.62 mV
+   all the same; the upper clamp's level generator was not undone. A start
+   that finds each sample's own VE is not built.
 
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
