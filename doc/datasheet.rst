@@ -224,9 +224,9 @@ extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specifica
    * - Peak inductor current at the upper VE clamp
      - DC, the corner's VBAT (own row)
      - 0.34 A within 20 %
-     - 0.332 A
-     - 0.309 A
-     - 0.370 A
+     - 0.341 A
+     - 0.314 A
+     - 0.388 A
 
 The PMOS on-resistance misses its limit at tt and ff_hot after three
 recorded attempts (design notes, PMOS on-resistance still over its limit);

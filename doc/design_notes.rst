@@ -747,18 +747,20 @@ Peak-current limit spread two to one over the corners
    down XRH from a follower held at VC0, and the clamp pair reads H at the
    top of XRH. By hand the offset is 1.2 V x 238.7/616 = 0.465 V. The sense
    gain is Rs/K, so the limit (H - VC0)/gain moves with Rs of the sense core
-   alone, and VE sits 26 to 40 mV above H on the clamp. ``signoff sim
+   alone, and VE sits 44 to 50 mV above H on the clamp. ``signoff sim
    signoff/akispwm.toml peak_limit --corner C`` (schematic, sense core
    extracted) reads a gain of 1.650, 1.499 and 1.329 V/A and a limit of
-   0.309, 0.332 and 0.370 A at ss_cold, tt and ff_hot, against 0.272 to
+   0.314, 0.341 and 0.388 A at ss_cold, tt and ff_hot, against 0.272 to
    0.408 A for the row peak_current_limit (0.34 A within 20 %). The limit is
    a DC figure, so the ramp and the 28 to 33 ns comparator delay add up to
    about 15 mA at VBAT 4.2 V and VPOS 2.0 V. The clamp's knee, the held VE
-   at which its mirror draws 10 nA, is 0.472, 0.457 and 0.440 V above VC0.
-   load50 runs 221, 164 and 115 mV under it, but review_ccm at ff_hot, VBAT
-   3.3 V and code 7 only 32 mV (16 mV at its ripple peak), because the ramp
-   runs fast there with the bias spread. The new clamp adds about 12 uA to
-   the quiescent current (quiescent at tt, 174 uA).
+   at which its mirror draws 10 nA, is 0.383, 0.376 and 0.368 V above VC0
+   (see upper clamp oscillated on a code step). load50 runs 131, 87 and 43
+   mV under it, and
+   review_ccm at ff_hot, VBAT 3.3 V and code 7 (VE about 0.41 V above VC0)
+   runs past it, because the ramp runs fast there with the bias spread; that
+   case was run only with the sharper knee, where it read 0.11 %. The new
+   level generator adds about 12 uA to the quiescent current.
 
 Offset loop of the upper clamp oscillated at ff_hot
    The gates of XMVP and XMVQ put about 1 pF on vg, and with a bare 1 pF

@@ -402,8 +402,9 @@ Review of the corners work (G1 to G5)
        limit moves with Rs of the sense core alone.
      - Row peak_current_limit, an own row of 0.34 A within 20 % (``signoff
        sim signoff/akispwm.toml peak_limit --corner C``, schematic with the
-       sense core extracted): 0.309 / 0.332 / 0.370 A at ss_cold / tt /
-       ff_hot, met. The code-change times up and down (DIM_P 0 to 7 at
+       sense core extracted): 0.314 / 0.341 / 0.388 A at ss_cold / tt /
+       ff_hot, met. A sharper knee oscillated on a code step and was undone
+       (design notes). The code-change times up and down (DIM_P 0 to 7 at
        50 mA) have not been run with it.
    * - G3
      - spwm_dff carried 0.3 pF on each of its six nodes for the simulator's
