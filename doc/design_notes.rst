@@ -166,6 +166,26 @@ Mismatch samples that start far from their VE
    all the same; the upper clamp's level generator was not undone. A start
    that finds each sample's own VE is not built.
 
+Code steps on the VE clamps
+   The review deck review_code_step steps DIM_P between codes 0 and 7 at a
+   fixed load, from levels read over runs of itself with no step at tt
+   (scripts/start_levels.py); at ss_cold and ff_hot it borrows the levels of
+   other benches and says so. With the clamps as they were (lower clamp at
+   0.92 VC0, upper at 3.15 VC0), a step from 7 to 0 at 50 mA at tt left VE on
+   the lower clamp at 0.136 V, 67 mV under VC0, and the first pulse came 148
+   us after the step, so VPOS bottomed at 1.908 V, 4.60 % under the code
+   (4.53 % at ss_cold, 4.64 % at ff_hot, both from borrowed levels). A step
+   from 0 to 7 held VE on the upper clamp for 60 to 70 us while VPOS climbed
+   at 6.4 mV/us (50 mA, VBAT 3.3 V) or 11 mV/us (5 mA), and the integrator
+   then carried VPOS past the code by 1.15 and 3.04 %; at 5 mA only the load
+   brings it back, at 0.5 mV/us. With the lower clamp at 1.33 VC0 in SPWM
+   the step from 7 to 0 at 50 mA at tt undershoots 3.79 % and is within 3 %
+   after 177.7 us (188.7 us before), still past the 3 % of the review of the
+   corners work, G1. Each figure is from ``signoff sim benches/review.toml
+   review_code_step --corner C --at code_from=A --at code_to=B --at
+   load_ma=L`` (schematic, sense core extracted). The step from 7 to 0 at
+   5 mA (1.56 ms) was not run.
+
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).
 

@@ -391,8 +391,13 @@ Review of the corners work (G1 to G5)
        comes 26 us after VPOS crosses the new code. review_skip at tt with
        no load, run before the upper clamp changed: FORCE_PWM 4 pulses in
        150 us, VPOS within 0.03 %; SPWM, started 2 % above the code, no
-       pulse, VE held at 0.26 V under the threshold. The steps 7 to 0 and
-       0 to 7 at 5 and 50 mA are not yet run at every corner. Open.
+       pulse, VE held at 0.26 V under the threshold. Code steps at tt
+       (review_code_step): 7 to 0 at 50 mA undershoots 3.79 % and is within
+       3 % after 177.7 us (4.60 % and 188.7 us with the old lower clamp); with
+       the earlier clamps 0 to 7 at 50 mA from VBAT 3.3 V overshot 1.15 %
+       (within 3 % after 117.0 us) and 0 to 7 at 5 mA 3.04 %. The step from
+       7 to 0 at 5 mA and the code steps at ss_cold and ff_hot from levels
+       of their own are not run. Open.
    * - G2
      - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
        about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
@@ -437,7 +442,9 @@ Review of the corners work (G1 to G5)
        of each deck at each corner (design notes, review decks started at
        tt levels). review_powerup and review_enable start from no VDD and
        with EN low, and take the same integration options and step limit.
-       review_enable leaves VE to the park.
+       review_enable leaves VE to the park. review_code_step starts from
+       levels read over runs of itself at tt only, and borrows those of
+       other benches at ss_cold and ff_hot.
      - make review at tt, ss_cold and ff_hot (section Review runs at three
        corners). Every deck that starts from a steady state begins
        settled. Across the last ten periods of review_ccm and review_code0
