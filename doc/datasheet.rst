@@ -28,7 +28,7 @@ Features
   amplifier, phase margin at least 48 degrees (model)
 * Zero-current detection and a DCM guard, so the converter never enters CCM
 * Two-step gate drive through an on-chip reservoir
-* 162 uA controller quiescent current at tt
+* 183 uA controller quiescent current at tt
 
 Pins
 ----
@@ -146,13 +146,13 @@ extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specifica
    * - VPOS error
      - 20 mA, codes 0 to 7
      - at most 3 %
-     - 0.004 to 0.126 %
-     - 0.009 to 0.164 %
+     - 0.003 to 0.126 %
+     - 0.009 to 0.165 %
      - 0.005 to 0.174 %
    * - VPOS error under mismatch
      - 20 mA, code 0, 8 samples at tt
      - at most 3 %
-     - 0.021 to 0.225 %
+     - 0.001 to 0.261 %
      -
      -
    * - Efficiency
@@ -165,20 +165,20 @@ extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specifica
      - 20 mA
      -
      - 92.9 %
-     - 93.7 %
+     - 93.6 %
      - 90.9 %
    * - Efficiency, SPWM
      - 5 mA
      - at least 65 % (stretch 70 %)
-     - 90.4 %
-     - 91.4 %
-     - 87.4 %
+     - 90.3 %
+     - 91.3 %
+     - 87.2 %
    * - Efficiency, FORCE_PWM
      - 5 mA
      - reported
-     - 84.6 %
-     - 83.7 %
-     - 82.0 %
+     - 84.5 %
+     - 83.5 %
+     - 81.7 %
    * - Switching frequency error
      - 50 mA, against CLK
      - at most 2 %
@@ -190,17 +190,17 @@ extracted sense core), at code 5 (2.5 V) unless stated. A limit is the specifica
      - 200 to 500 kHz
      - 270 kHz
      - 287 kHz
-     - 240 kHz
+     - 241 kHz
    * - Output ripple
      - 50 mA
      - below 5 mV
-     - 2.37 mV
-     - 2.13 mV
-     - 2.95 mV
+     - 2.32 mV
+     - 1.99 mV
+     - 2.89 mV
    * - Quiescent current, VDD and VBAT
      - not switching
      - at most 500 uA
-     - 162 uA
+     - 183 uA
      -
      -
    * - Switch on-resistance, PMOS / NMOS
@@ -399,7 +399,7 @@ At light load SPWM saves the switching and gate-drive losses of the cycles
 that the 1 MHz clock would add, while the ripple stays under 3 mV. With
 FORCE_PWM at ff_hot the on-time alternates between about 36 and 157 ns
 (pending list, bias_spread), so the figure there depends on where the run
-ends: the sweep reads 80.85 % and the sign-off run 82.0 %.
+ends: the sweep reads 80.85 % and the sign-off run 81.7 %.
 
 Logic
 -----

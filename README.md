@@ -38,17 +38,17 @@ Every figure below is from the whole `signoff run` of a CI run of this change (`
 | Figure | Specification | Result | Status | Run |
 |---|---|---|---|---|
 | VPOS error, code 5, 20 mA | at most 3 % | tt 0.041 %, ss_cold 0.009 %, ff_hot 0.005 % | met at every corner | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
-| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.004 to 0.126 %, ss_cold 0.009 to 0.164 %, ff_hot 0.005 to 0.174 %; 8 mismatch samples at code 0: 0.021 to 0.225 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
-| Efficiency, 20 mA, codes 0 to 7 | none | tt 92.9 % at code 5, ss_cold 93.7 %, ff_hot 90.9 % | for information | same runs |
+| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.003 to 0.126 %, ss_cold 0.009 to 0.165 %, ff_hot 0.005 to 0.174 %; 8 mismatch samples at code 0: 0.001 to 0.261 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
+| Efficiency, 20 mA, codes 0 to 7 | none | tt 92.9 % at code 5, ss_cold 93.6 %, ff_hot 90.9 % | for information | same runs |
 | Efficiency, 50 mA | at least 75 % | tt 93.9 %, ss_cold 94.6 %, ff_hot 92.3 % | met at every corner | `signoff sim signoff/akispwm.toml load50 --corner tt` |
 | Switching frequency error, 50 mA | at most 2 % | 1000 kHz (0.0 %) at every corner | met at every corner | same run |
-| Output ripple, 50 mA | below 5 mV | tt 2.37 mV, ss_cold 2.13 mV, ff_hot 2.95 mV | met at every corner | same run |
-| Selector flop faults in the converter runs (own rows) | 0 | 0 in all 49 runs; an earlier CI run with C1 at 25 pF counted 2 in load50 at ss_cold (the flop on CKV 23.8 ns late after a clear released 2.9 ns before its edge) | met in this run, listed as intermittent | printed as selector_faults by every converter bench |
-| Selector flop recovery from clear, clock to output (own rows) | at most 1 ns, 20 ns | 0.17 to 0.66 ns, 5.0 to 11.9 ns | met at every corner | `signoff sim signoff/akispwm.toml flop_recovery --corner tt` |
-| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.4 %, ss_cold 91.4 %, ff_hot 87.4 %; 8 mismatch samples 89.8 to 90.6 % | met at every corner and over the samples | `signoff sim signoff/akispwm.toml load5 --corner tt` |
-| Switching frequency, 5 mA | 200 to 500 kHz | tt 270 kHz, ss_cold 287 kHz, ff_hot 240 kHz; 8 mismatch samples 256 to 313 kHz | met at every corner and over the samples | same run, `--samples 8` |
-| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.6 %, ss_cold 83.7 %, ff_hot 82.0 % at 1000 kHz; at ff_hot the on-time alternates between about 36 and 157 ns, so its settling depends on where the run ends | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
-| Quiescent current, VDD and VBAT | at most 500 uA | 162 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
+| Output ripple, 50 mA | below 5 mV | tt 2.32 mV, ss_cold 1.99 mV, ff_hot 2.89 mV | met at every corner | same run |
+| Selector flop faults in the converter runs (own rows) | 0 | 0 in all 49 runs | met at every corner | printed as selector_faults by every converter bench |
+| Selector flop recovery from clear, clock to output (own rows) | at most 1 ns, 20 ns | both flops: recovery -1.19 to -0.83 ns (each takes an edge up to about 1 ns before the clear ends); clock to output 3.5 to 14.3 ns (CLK), 5.3 to 19.85 ns (CKV, 19.85 ns at ss_cold) | met at every corner | `signoff sim signoff/akispwm.toml flop_recovery --corner tt` |
+| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.3 %, ss_cold 91.3 %, ff_hot 87.2 %; 7 of 8 mismatch samples 90.0 to 90.8 %, sample 4 does not settle (drift -0.61 mV, 89.8 %) | met at every corner; under mismatch open (pending) | `signoff sim signoff/akispwm.toml load5 --corner tt` |
+| Switching frequency, 5 mA | 200 to 500 kHz | tt 270 kHz, ss_cold 287 kHz, ff_hot 241 kHz; 7 of 8 mismatch samples 245 to 295 kHz, sample 4 gives no figure | met at every corner; under mismatch open (pending) | same run, `--samples 8` |
+| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.5 %, ss_cold 83.5 %, ff_hot 81.7 % at 1000 kHz; at ff_hot the on-time alternates between about 36 and 157 ns, so its settling depends on where the run ends | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
+| Quiescent current, VDD and VBAT | at most 500 uA | 183 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
 | EA loop phase margin (codes 0 and 7) | at least 45 deg | 89.8 to 100.9 deg | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
 | Sense loop phase margin at 130 mA | at least 45 deg | 77.3 to 79.0 deg | met at every corner | `signoff sim signoff/akispwm.toml sense_loop --corner tt` |
 | Comparator delay, VE 0.25 to 0.65 V | at most 60 ns | 32.7 to 33.4 ns; 8 mismatch samples at tt 24.6 to 37.6 ns | met at every corner and over the samples (ideal 5 uA bias) | `signoff sim signoff/akispwm.toml comparator --corner tt` |
@@ -57,9 +57,10 @@ Every figure below is from the whole `signoff run` of a CI run of this change (`
 | Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.833 V, ss_cold 1.659 V; ff_hot 2.018 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
 | Switch on-resistance, PMOS / NMOS | at most 0.45 / 0.35 ohm | 0.434 / 0.279 (ss_cold), 0.469 / 0.315 (tt), 0.464 / 0.334 ohm (ff_hot), driven through the driver | NMOS met; PMOS missed at tt and ff_hot after three recorded attempts | `signoff sim signoff/akispwm.toml power_ron --corner tt` |
 | Gate energy per cycle at VBAT 4.2 V, drawn by the driver | at most 0.5 nJ | 0.481 nJ at ff_hot | met | same bench, `--corner ff_hot` |
+| Peak inductor current at the upper VE clamp (own row) | 0.34 A within 20 % | ss_cold 0.314 A, tt 0.341 A, ff_hot 0.388 A (DC; the ramp and comparator delay add up to about 15 mA) | met at every corner | `signoff sim signoff/akispwm.toml peak_limit --corner tt` |
 | Bias settling after VDD at 90 % | at most 20 us | 0 us | met at every corner | `signoff sim signoff/akispwm.toml startup --corner tt` |
 | Converter loop phase margin, worst over 5 to 50 mA, every code, SPWM and FORCE_PWM (model, EA from transistor AC) | at least 45 deg | tt 53.4 deg, ss_cold 58.0 deg, ff_hot 48.1 deg, each at code 7, 5 mA, FORCE_PWM | met at every corner | `make model CORNER=tt` |
-| Efficiency at 20 mA, model against transistors | within 3 points | tt 0.29, ss_cold 0.66, ff_hot 0.44 points | met at every corner | same run |
+| Efficiency at 20 mA, model against transistors | within 3 points | tt 0.25, ss_cold 0.63, ff_hot 0.39 points | met at every corner | same run |
 | Undershoot, 5 to 50 mA step in 1 us, code 5 (model) | below 2 % (stretch) | tt 1.45 %, ss_cold 1.45 %, ff_hot 1.46 % | met at every corner | same run |
 | Logic bench around the model, failures | 0 | 0 in 12 cases | met | `make logic-bench` |
 | Logic outputs unknown after reset (RTL and synthesised netlist) | 0 | 0 | met | `make logic-reset` |
