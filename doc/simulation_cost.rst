@@ -579,6 +579,19 @@ eleven runs on eight cores its converter runs took 5.5 (vpos), 6.8 (load5),
 5.5 (load50) and 11.8 (load5_forced) elapsed minutes a run, so neither its
 minutes nor its CPU minutes are a 2-core figure.
 
+The CI run after the clamps of the EA and the flop on CKV were reworked
+(``.ci/run`` in a fresh clone, empty HOME, eight cores, with one review run
+on the machine throughout) ended with exit 0, SIGNOFF OPEN for akispwm and
+SIGNOFF PASS for isense_core, in 32.8 minutes and 219 CPU minutes. Its
+converter runs took 3.1 (vpos), 4.5 (load5), 3.6 (load50) and 6.0
+(load5_forced) elapsed minutes a run. Two benches changed cost: peak_limit
+is new and takes 9 to 18 CPU seconds a corner, since its knee is found from
+5 mV steps (every point of the sweep needs gmin stepping, and 1 mV steps took
+about a minute at ff_hot), and flop_recovery now sweeps both selector flops
+through the whole logic in 0.1 ns steps, 1.5 to 1.7 CPU minutes a corner.
+The 2-core cost was not measured again; with these two benches it is
+projected at about 198 CPU minutes.
+
 The review benches (``make review``), the sweep (``make sweep`` and ``make
 sweep-corners``) and the crossings (``make crossings``) are not part of CI.
 The 49 sweep runs took 3.3 to 15.2 elapsed minutes each (doc/data/sweep.csv,
