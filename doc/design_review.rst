@@ -469,6 +469,57 @@ Review of the corners work (G1 to G5)
        0.481 nJ at tt / ss_cold / ff_hot. nmos_ron and gate_charge met,
        pmos_ron open with its best figure 0.469 ohm.
 
+Review of the corner repairs (H1 to H4)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, latest result
+   * - H1
+     - The block benches feed an ideal 5 uA, while the bias cell gives 3.65
+       / 5.14 / 7.31 uA at ss_cold / tt / ff_hot, and with its currents the
+       blanking, ramp slope and VCO law leave their rows.
+     - serious
+     - Not made yet: a bias that tracks the timing resistors and
+       capacitors, and every block bench fed from it.
+     - The block decks of a CI run rerun by hand with the bias cell (design
+       notes, block rows met only at the plan's 5 uA): blanking 90 / 54 /
+       35 ns, ramp slope 0.084 / 0.143 / 0.240 A/us. Open (bias_spread).
+   * - H2
+     - VPOS moved 0.7 % between 5 and 50 mA at ss_cold, and load50 settled
+       0.9 % low there, with VE in the soft knee of the upper clamp.
+     - serious
+     - The upper clamp at VC0 plus an offset (G2) takes the knee 0.37 to
+       0.38 V above VC0.
+     - load50 at ss_cold in the last CI run: 2.4994 V, met; review_code0 and
+       review_ccm at ss_cold within 0.06 %. The row load_regulation is not
+       built, and load50 at ff_hot runs only 43 mV under the knee (pending
+       clamp_knee_ff_hot_3v3). Open.
+   * - H3
+     - No area figure is given, and the 200 pF reservoir takes about 0.1
+       mm2.
+     - not rated serious
+     - Not made yet: an area table and paired runs with and without the
+       reservoir.
+     - The logic's MIM area is 3,585 um2 (design notes, logic node
+       capacitors kept) and the drawn sense core 8,659 um2; no table yet.
+       Open.
+   * - H4
+     - The settling rule reads VPOS alone, and passes a run whose VE and
+       periods still move.
+     - serious
+     - Not made yet: a bound on VE's move across the last ten periods, and
+       start levels by corner for every deck.
+     - load5 sample 4 at tt no longer settles since the samples were drawn
+       afresh (design notes, mismatch samples that start far from their VE).
+       Open.
+
 Review runs at three corners
 ----------------------------
 
