@@ -52,8 +52,18 @@ XC2 VE FB sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * plate moves from FB to VREF, which keeps FB free of VE's moves during a VDD
 * ramp. Each switch is a few kohm, so C1 settles in well under 1 us.
 XMPZ VE PARK nr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPF cf PARK FB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPF cf PARK fh VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPR cf parkb VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Hold C1 while a clamp holds VE
+* On a clamp FB is no longer held at VREF, so C1 would follow VE - FB and
+* wind up: after a DIM_P step down at 50 mA VE had to climb from the lower
+* clamp to its 50 mA level through R2 and C1 while VPOS fell on, and after a
+* step up it carried VPOS past the code. HOLD opens C1's path to FB while
+* either clamp draws, so C1 keeps the charge it had in regulation and VE
+* returns to its old level as soon as the clamp lets go. The switch is the
+* same size as XMPF, and FB near VREF gives it 1.2 V of gate drive.
+XMPH fh hold FB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Clamp and park levels
 * filter VC0 against its switching steps, 1 us
@@ -137,6 +147,13 @@ XMLB VSS lsel ls VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 p
 XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+* Tell when the lower clamp draws
+* XMLE copies MLC's current 1:1 against 0.25 uA from XMLS (a tenth of the
+* 2.5 uA of MLT at w/l 1/4), so lw falls once MLD sinks about 4 uA from n1.
+* A full error on the pair makes MLD sink the whole 10 uA tail, 2.5 times
+* that. XMLE adds 4 um2 to the 68 um2 of gate on lc.
+XMLE lw lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLS lw pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Upper clamp
 * MUB reads H and MUO sinks a fifth of the tail, so the clamp starts to draw
@@ -152,6 +169,19 @@ XMUB uc lh us VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=1
 XMUO uc IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMUC uc uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUD nd uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+* Tell when the upper clamp draws
+* XMUE copies half of MUC's current against 0.25 uA from XMUS, so uw falls
+* once MUD sinks about 4 uA from the diode, against 10 uA on a full error.
+* Half size keeps the added gate on uc at 2 um2 against MUD's 32 um2, so the
+* uc pole that sets the clamp's stability hardly moves.
+XMUE uw uc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUS uw pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HOLD is high while either clamp draws, a NAND of lw and uw
+XMHA hold lw VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHB hold uw VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHC hold lw hn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHD hn uw VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Park follower
 * While the input pair is steered away, this pair pulls n1 down through MKD

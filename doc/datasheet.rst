@@ -238,6 +238,111 @@ the ramp and the comparator delay add up to about 15 mA at VBAT 4.2 V and
 VPOS 2.0 V. Use an inductor rated for at least 0.45 A of saturation
 current, which covers the row's upper bound of 0.408 A with that margin.
 
+Code changes (schematic)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A change of DIM_P moves VPOS by up to 0.7 V. On a step up the upper VE clamp
+holds the inductor peak at the limit above and VPOS climbs on it; on a step
+down no pulse issues until the load has discharged the output to the new
+code. While either clamp holds VE the error amplifier's network keeps its
+charge, so VPOS meets the new code without windup. Each figure is from
+``signoff sim benches/review.toml review_code_step --corner C --samples 0
+--at code_from=A --at code_to=B --at load_ma=L`` (schematic, sense core
+extracted; ``make review CORNER=C`` runs them all), started from levels read
+over runs of the same deck at the same corner. The time runs from the DIM_P
+edge to the last time VPOS leaves 3 % of the new code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Load, VBAT
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 7 to 0
+     - 50 mA, corner's VBAT
+     - undershoot
+     - 0.43 %
+     - 0.05 %
+     - 0.70 %
+   * -
+     -
+     - time to within 3 %
+     - 128.6 us
+     - 128.6 us
+     - 128.9 us
+   * - 0 to 7
+     - 50 mA, 3.3 V
+     - overshoot
+     - 0.54 %
+     - 0.52 %
+     - none (1)
+   * -
+     -
+     - time to within 3 %
+     - 100.1 us
+     - 84.2 us
+     - 166.3 us
+   * - 7 to 0
+     - 5 mA, corner's VBAT
+     - undershoot
+     - 1.01 %
+     - 0.97 %
+     - 0.98 %
+   * -
+     -
+     - time to within 3 %
+     - 1283.5 us
+     - 1284.6 us
+     - 1287.2 us
+   * - 0 to 7
+     - 5 mA, corner's VBAT
+     - overshoot
+     - 0.65 %
+     - 0.58 %
+     - 0.81 %
+   * -
+     -
+     - time to within 3 %
+     - 53.9 us
+     - 51.4 us
+     - 52.9 us
+   * - 5 to 2
+     - 20 mA, corner's VBAT
+     - undershoot
+     - 1.08 %
+     - 0.70 %
+     - 1.44 %
+   * -
+     -
+     - time to within 3 %
+     - 116.6 us
+     - 116.9 us
+     - 116.7 us
+   * - 2 to 5
+     - 20 mA, corner's VBAT
+     - overshoot
+     - 0.35 %
+     - 0.37 %
+     - 0.59 %
+   * -
+     -
+     - time to within 3 %
+     - 25.3 us
+     - 23.4 us
+     - 26.0 us
+
+The step from 5 to 2 and back is review_dim (``signoff sim benches/review.toml
+review_dim --corner C``). A step down takes as long as the load needs to
+discharge 10 uF by 0.1 V a code, 140 us from 7 to 0 at 50 mA and 1.4 ms at
+5 mA, with no pulse until VPOS reaches the new code.
+
+(1) At ff_hot and VBAT 3.3 V VPOS climbs on the current limit and is still
+1.71 % under 2.7 V 250 us after the step, rising at about 0.25 mV/us; the
+upper clamp's knee sits under the VE that code 7 needs there (Known limits).
+
 Loop and load step (model)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -451,6 +556,9 @@ The list of open items, with their reasons, is signoff/pending, which every
 CI run prints. The main ones for a user are:
 
 * The PMOS on-resistance is 0.469 ohm at tt against 0.45 ohm.
+* At ff_hot, VBAT 3.3 V, code 7 and 50 mA VPOS settles 1.54 % under its
+  code, because the upper VE clamp's knee draws from the error amplifier
+  there (review_ccm, schematic).
 * The block rows of blanking, ramp slope and VCO law hold with an ideal
   5 uA bias, and the bias cell's currents spread 3.65 to 7.31 uA over the
   corners.

@@ -183,8 +183,48 @@ Code steps on the VE clamps
    after 177.7 us (188.7 us before), still past the 3 % of the review of the
    corners work, G1. Each figure is from ``signoff sim benches/review.toml
    review_code_step --corner C --at code_from=A --at code_to=B --at
-   load_ma=L`` (schematic, sense core extracted). The step from 7 to 0 at
-   5 mA (1.56 ms) was not run.
+   load_ma=L`` (schematic, sense core extracted).
+
+C1 wound up while a clamp held VE
+   The two clamp levels above (the lower clamp at 0.92 VC0, then 1.33 VC0)
+   left the step from 7 to 0 at 50 mA past 3 %, and the cause was not the
+   clamp level. While a clamp holds VE, FB is free and C1 charges through R2
+   toward VE - FB. After the step down C1 holds VE's clamped level against
+   VREF, so when VPOS reaches the code VE must climb some 0.2 V through R2
+   and C1 before the switch carries the load again, while VPOS falls at
+   5 mV/us; after a step up C1 has charged to the clamp's level and carries
+   VPOS past the code. The fix is the usual anti-windup of a type II
+   network: a detector on each clamp's mirror (a copy of its diode current
+   against 0.25 uA, so it trips once the clamp sinks about 4 uA of the
+   10 uA tail) drives HOLD through a NAND, and a PMOS switch in series with
+   the park switch opens C1's path to FB while HOLD is high. C1 keeps the
+   charge it had in regulation, and VE returns to its old level as soon as
+   the clamp lets go. The model does the same. The steady state did not
+   move: before the step at tt VE averaged 0.5007 V and VPOS 2.70297 V
+   without HOLD and 0.5007 V and 2.70295 V with it (50 mA, code 7).
+   Paired runs at tt, without HOLD and with it: 7 to 0 at 50 mA undershoot
+   3.79 and 0.43 %, within 3 % after 177.7 and 128.6 us; 0 to 7 at 5 mA
+   overshoot 3.18 and 0.65 %, within 3 % after 102.2 and 53.9 us; 0 to 7
+   at 50 mA and VBAT 3.3 V overshoot 1.75 and 0.54 %, within 3 % after 100.4
+   and 100.1 us. With HOLD at tt / ss_cold / ff_hot: 7 to 0 at 50 mA
+   undershoots 0.43 / 0.05 / 0.70 %, 0 to 7 at 5 mA overshoots 0.65 / 0.58 /
+   0.81 %, 7 to 0 at 5 mA undershoots 1.01 / 0.97 / 0.98 % and 0 to 7 at 50
+   mA and VBAT 3.3 V overshoots 0.54 / 0.52 % at tt / ss_cold; at ff_hot it
+   climbs on the current limit and is within 3 % after 166.3 us but still
+   1.71 % low at the end of the run (upper clamp's knee, below). review_dim
+   (5 to 2 and back at 20 mA) undershoots 1.08 / 0.70 / 1.44 % and
+   overshoots 0.35 / 0.37 / 0.59 %, against 2.12 / 2.28 / 2.02 and 1.39 /
+   1.17 / 1.45 % without HOLD. review_skip at tt still gives 4 pulses in
+   150 us at no load (VPOS within 0.03 %) and keeps VPOS within 0.04 % at
+   0.5 mA, and load5 at ss_cold settles as before (drift 0.11 mV, VE 0.293
+   V). Each figure is
+   from ``signoff sim benches/review.toml review_code_step --corner C
+   --samples 0 --at code_from=A --at code_to=B --at load_ma=L``, ``signoff
+   sim benches/review.toml review_dim --corner C``, ``signoff sim
+   benches/review.toml review_skip --corner tt --at load_ma=0,0.5`` and
+   ``signoff sim signoff/akispwm.toml load5 --corner ss_cold --samples 0``
+   (schematic, sense core extracted); the code steps start from levels of
+   each corner's own runs.
 
 Ladder mux switch of 100 kohm at ss_cold
    The NMOS is off at a 1.2 V tap. The PMOS was widened to 8 um (about 25 kohm).

@@ -382,22 +382,25 @@ Review of the corners work (G1 to G5)
        lower VE clamp now reads 1.33 VC0 in SPWM, 16 to 41 mV under the VCO
        threshold where the sets stop, and 0.92 VC0 with FORCE_PWM, where
        the sets stop at VC0, so the skip at no load is kept (design notes,
-       VE wound down under the VCO threshold).
+       VE wound down under the VCO threshold). While either clamp holds VE,
+       HOLD opens C1's path to FB, so C1 keeps its charge (design notes, C1
+       wound up while a clamp held VE).
      - pytest test_dim_target_read_after_its_edge: pass. review_dim at
-       tt, ss_cold and ff_hot (F11): undershoot 2.12, 2.28 and 2.02 %
-       (2.82 % at tt with the old clamp and C1 at 31 pF), overshoot 1.39,
-       1.17 and 1.45 %, within 3 %. After the step from 5 to 2 at tt VE now
-       sits at 0.229 to 0.266 V instead of about 0.16 V, and the first pulse
-       comes 26 us after VPOS crosses the new code. review_skip at tt with
-       no load, run before the upper clamp changed: FORCE_PWM 4 pulses in
-       150 us, VPOS within 0.03 %; SPWM, started 2 % above the code, no
-       pulse, VE held at 0.26 V under the threshold. Code steps at tt
-       (review_code_step): 7 to 0 at 50 mA undershoots 3.79 % and is within
-       3 % after 177.7 us (4.60 % and 188.7 us with the old lower clamp); with
-       the earlier clamps 0 to 7 at 50 mA from VBAT 3.3 V overshot 1.15 %
-       (within 3 % after 117.0 us) and 0 to 7 at 5 mA 3.04 %. The step from
-       7 to 0 at 5 mA and the code steps at ss_cold and ff_hot from levels
-       of their own are not run. Open.
+       tt, ss_cold and ff_hot (F11) with HOLD: undershoot 1.08, 0.70 and
+       1.44 % (2.12, 2.28 and 2.02 % before HOLD), overshoot 0.35, 0.37 and
+       0.59 %. review_skip at tt with HOLD: no load 4 pulses in 150 us, VPOS
+       within 0.03 %; 0.5 mA within 0.04 %. Code steps (review_code_step,
+       each corner from levels of its own runs) with HOLD at tt / ss_cold /
+       ff_hot: 7 to 0 at 50 mA undershoot 0.43 / 0.05 / 0.70 %, within 3 %
+       after 128.6 / 128.6 / 128.9 us (3.79 % and 177.7 us at tt without
+       HOLD); 0 to 7 at 5 mA overshoot 0.65 / 0.58 / 0.81 %, 53.9 / 51.4 /
+       52.9 us (3.18 % and 102.2 us at tt without HOLD); 7 to 0 at 5 mA
+       undershoot 1.01 / 0.97 / 0.98 %, 1283.5 / 1284.6 / 1287.2 us; 0 to 7
+       at 50 mA and VBAT 3.3 V overshoot 0.54 / 0.52 % at tt / ss_cold,
+       within 3 % after 100.1 / 84.2 us, and at ff_hot within 3 % after
+       166.3 us but 1.71 % under the code at the end of its 250 us (the upper
+       clamp's knee, row clamp_knee_ff_hot_3v3 on the pending list). Every
+       step is within the 3 % of G1. Met.
    * - G2
      - The upper VE clamp H = 3.15 VC0 limits the peak inductor current to
        about 0.21 A at ss_cold, 0.29 A at tt and 0.45 A at ff_hot.
@@ -409,8 +412,11 @@ Review of the corners work (G1 to G5)
        sim signoff/akispwm.toml peak_limit --corner C``, schematic with the
        sense core extracted): 0.314 / 0.341 / 0.388 A at ss_cold / tt /
        ff_hot, met. A sharper knee oscillated on a code step and was undone
-       (design notes). The code-change times up and down (DIM_P 0 to 7 at
-       50 mA) have not been run with it.
+       (design notes). With it the step from 0 to 7 at 50 mA and VBAT
+       3.3 V is within 3 % after 100.1 / 84.2 / 166.3 us at tt / ss_cold /
+       ff_hot, and 7 to 0 at 50 mA after 128.6 / 128.6 / 128.9 us (G1); at
+       ff_hot VPOS climbs on the clamp and is still 1.71 % low 250 us after
+       the step.
    * - G3
      - spwm_dff carried 0.3 pF on each of its six nodes for the simulator's
        sake, and 3 of 49 CI converter runs still counted selector faults.
@@ -443,8 +449,8 @@ Review of the corners work (G1 to G5)
        tt levels). review_powerup and review_enable start from no VDD and
        with EN low, and take the same integration options and step limit.
        review_enable leaves VE to the park. review_code_step starts from
-       levels read over runs of itself at tt only, and borrows those of
-       other benches at ss_cold and ff_hot.
+       levels read over runs of itself at each corner (review_code_levels),
+       from two runs where one did not settle.
      - make review at tt, ss_cold and ff_hot (section Review runs at three
        corners). Every deck that starts from a steady state begins
        settled. Across the last ten periods of review_ccm and review_code0
@@ -678,8 +684,15 @@ Codes 6 and 7 at VBAT 3.3 V and 50 mA (R4), review_ccm, last ten periods of
 These runs were made with the upper clamp at 3.15 VC0. With the clamp at VC0
 plus an offset (G2), the same runs at ss_cold read 13.6 mA at each set,
 2.94 % peak spread, 2.32 mV ripple, 950 kHz and 0.058 % for code 6, and
-14.5 mA at each set, 833 kHz and 0.016 % for code 7; ff_hot at code 7 reads
-0.11 %. The other rows were not rerun.
+14.5 mA at each set, 833 kHz and 0.016 % for code 7; ff_hot at code 7 read
+0.11 % with the sharper knee that oscillated on a code step. With the knee
+as it is now, ff_hot at code 7 reads 0.65 mA at each set, 0.26 % peak
+spread, 2.78 mV ripple, 1000 kHz and VPOS 1.54 % under the code, and the
+same with C1 held on a clamp (0.64 mA, 0.36 %, 2.79 mV, 1000 kHz, 1.54 %),
+8.7 CPU minutes each (``signoff sim benches/review.toml review_ccm --corner
+ff_hot --at vbat=3.3 --at dim=7``); the clamp's knee costs the EA its DC
+gain there (pending list, clamp_knee_ff_hot_3v3). The other rows were not
+rerun.
 
 FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
 

@@ -75,7 +75,9 @@ Error amplifier, network and ladder
    The ladder of ``R_LADDER`` is tapped at ``TAP``/(2.0 + 0.1 code), the code
    being the one SEL line that is high. VE is held under VC0 +
    ``CLAMP_HIGH_OFFSET`` and over ``CLAMP_LOW_SPWM`` times VC0 in SPWM, or
-   ``CLAMP_LOW`` times VC0 with FORCE_PWM. While PARK is high, VE is held
+   ``CLAMP_LOW`` times VC0 with FORCE_PWM. While either clamp holds VE,
+   HOLD is high: C1 keeps its charge and its R2 term leaves the balance,
+   as the cell opens C1's path to FB. While PARK is high, VE is held
    at ``PARK_LEVEL`` times VC0 and C1 at VE - VREF, as the cell precharges it.
 
 Supplies

@@ -640,7 +640,12 @@ The review benches take the converter start and the 5 ns step limit of the
 steady-state benches. The table gives ngspice's analysis time of the runs
 recorded in the design review (section Review runs at three corners), one
 thread each, with free cores on the machine. One corner of ``make review``
-costs 102 CPU minutes at tt, 122 at ss_cold and 99 at ff_hot.
+costs 102 CPU minutes at tt, 122 at ss_cold and 99 at ff_hot without the
+code steps. The code-step rows are user CPU time of ``signoff sim
+benches/review.toml review_code_step`` runs made nine or ten at once on an
+eight-core machine, and add about 188 CPU minutes at tt, 188 at ss_cold and
+216 at ff_hot. review_dim with C1 held on a clamp took 39.3 to 42.3 minutes
+in that crowd, so a crowded machine roughly doubles the table's figures.
 
 .. list-table::
    :header-rows: 1
@@ -677,6 +682,26 @@ costs 102 CPU minutes at tt, 122 at ss_cold and 99 at ff_hot.
      - 30 us
      - 1
      - 5.1 to 5.8
+   * - review_code_step, 7 to 0 at 50 mA
+     - 300 us
+     - 1
+     - 38.0 to 42.0
+   * - review_code_step, 0 to 7 at 50 mA, VBAT 3.3 V
+     - 260 us
+     - 1
+     - 56.5 to 73.8
+   * - review_code_step, 0 to 7 at 5 mA
+     - 260 us
+     - 1
+     - 32.3 to 41.8
+   * - review_code_step, 7 to 0 at 5 mA
+     - 1560 us
+     - 1
+     - 58.0 to 61.6
+   * - review_code_levels (start levels, not in make review)
+     - 30 or 40 us
+     - 4, or 8 where two starts were needed
+     - 3.2 to 7.3
 
 A skip run costs 4 to 6 minutes when VE stays under VC0 and few pulses
 issue, and 20 to 24 minutes when every CLK edge gives a pulse.

@@ -82,7 +82,7 @@ module akispwm_model #(
   real ibat, ivdd, vcap, fb, vc1, vc2, ramp_v, vco_hz, vco_phase, ve_low;
 
   logic bias_ok, cmp_raw, zc_raw, p_on, n_on;
-  logic on, ls, park, vco_en;
+  logic on, ls, park, vco_en, hold;
   logic [7:0] sel;
   real now, on_rise, on_fall, ls_fall, p_off_since;
   real rtop, rbot, ratio, vl, icore, isw, vsw_old, vsw, tau;
@@ -121,6 +121,7 @@ module akispwm_model #(
     fb = VREF_START - ve / A0;
     vc1 = START_VE < 0.0 ? 0.0 : ve - fb;
     vc2 = vc1;
+    hold = 1'b0;
     vco_phase = 0.0;
     vco_hz = 0.0;
     ramp_v = 0.0;
@@ -223,16 +224,25 @@ module akispwm_model #(
       fb = vpos * ratio;
       vc1 = ve - VREF;
       vc2 = ve - fb;
+      hold = 1'b0;
     end else begin
+      // While a clamp holds VE, C1's path to FB is open and C1 keeps its charge
       fb = ve - vc2;
-      vc1 = vc1 + (vc2 - vc1) / (R2 * C1) * STEP;
-      vc2 = vc2 + (-(vc2 - vc1) / R2 - (vpos - fb) / rtop + fb / rbot) / C2 * STEP;
+      if (!hold) vc1 = vc1 + (vc2 - vc1) / (R2 * C1) * STEP;
+      vc2 = vc2 + (-(hold ? 0.0 : (vc2 - vc1) / R2) - (vpos - fb) / rtop + fb / rbot) / C2 * STEP;
       ve = ve + (A0 * (VREF - fb) - ve) / tau * STEP;
-      if (ve > vc0 + CLAMP_HIGH_OFFSET) ve = vc0 + CLAMP_HIGH_OFFSET;
+      hold = 1'b0;
+      if (ve > vc0 + CLAMP_HIGH_OFFSET) begin
+        ve = vc0 + CLAMP_HIGH_OFFSET;
+        hold = 1'b1;
+      end
 
       // Clamp under where the sets stop: VC0 with FORCE_PWM, VT in SPWM
       ve_low = (FORCE_PWM ? CLAMP_LOW : CLAMP_LOW_SPWM) * vc0;
-      if (ve < ve_low) ve = ve_low;
+      if (ve < ve_low) begin
+        ve = ve_low;
+        hold = 1'b1;
+      end
     end
   end
 
