@@ -798,6 +798,13 @@ Before the precharge the overshoot read 1.97 / 2.46 % at tt, 1.40 / 1.97 % at
 ss_cold and 2.55 / 3.05 % at ff_hot (FORCE_PWM low / high), with peak
 currents of 108 to 198 mA.
 
+With C1 held while a clamp draws, review_powerup at tt reads 85 / 49 mA, no
+overshoot / 0.05 %, a largest error of 0.83 / 0.25 % and the first pulse at
+27.5 / 12.5 us (FORCE_PWM low / high), 14.3 CPU minutes for the two with
+other runs on the machine, and review_enable at tt reads VE 0.293 V and
+VPOS 2.475 V at release, 1.09 % and the first pulse 3.5 us after it (4.4
+CPU minutes). The other corners were not rerun.
+
 Enable (R7), review_enable at code 5 and 5 mA, EN low for 50 us, with C1
 precharged while parked:
 

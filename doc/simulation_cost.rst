@@ -592,6 +592,18 @@ through the whole logic in 0.1 ns steps, 1.5 to 1.7 CPU minutes a corner.
 The 2-core cost was not measured again; with these two benches it is
 projected at about 198 CPU minutes.
 
+The CI run after C1 of the error amplifier was given its hold on a clamp
+(``.ci/run`` in a fresh clone, empty HOME, eight cores) ended with exit 0,
+SIGNOFF OPEN for akispwm (56 of 59 specification items, the three open ones
+on the pending list) and SIGNOFF PASS for isense_core, in 39.9 minutes and
+234 CPU minutes. Two review runs shared the machine for its first 20
+minutes and up to two block runs of other work after that. Its converter
+runs took 3.7 (vpos), 5.3 (load5), 3.9 (load50) and 6.9 (load5_forced)
+elapsed minutes a run (``python3 scripts/run_minutes.py
+build/signoff/akispwm``), about 1.2 times those of the run before with
+fewer runs on the machine. The hold adds ten small devices and no event, so
+the 2-core projection of about 198 CPU minutes stands; it was not measured.
+
 The review benches (``make review``), the sweep (``make sweep`` and ``make
 sweep-corners``) and the crossings (``make crossings``) are not part of CI.
 The 49 sweep runs took 3.3 to 15.2 elapsed minutes each (doc/data/sweep.csv,

@@ -33,28 +33,28 @@ akispwm is a synchronous peak current-mode buck converter for the positive panel
 
 ## Results
 
-Every figure below is from the whole `signoff run` of a CI run of this change (`.ci/run` in a fresh clone with an empty HOME, on eight cores, with C1 of the error amplifier at 31 pF), in ngspice at transistor level (schematic, with the sense core from its extracted layout). The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
+Every figure below is from the whole `signoff run` of a CI run of this change (`.ci/run` in a fresh clone with an empty HOME, on eight cores, with C1 of the error amplifier at 31 pF and held while a VE clamp draws), in ngspice at transistor level (schematic, with the sense core from its extracted layout). The sense core (isense_core) is simulated from its extracted layout (capacitance only) in every converter bench and in the comparator and sense-loop benches; every other block is the schematic with estimated wire loads. The corners are tt (1.8 V, 25 C, VBAT 3.6 V), ss_cold (1.62 V, -40 C, 3.3 V) and ff_hot (1.98 V, 85 C, 4.2 V). The command in the last column reruns the same bench alone. A converter run that has not settled to 0.5 mV over its last ten periods gives no figure.
 
 | Figure | Specification | Result | Status | Run |
 |---|---|---|---|---|
 | VPOS error, code 5, 20 mA | at most 3 % | tt 0.041 %, ss_cold 0.009 %, ff_hot 0.005 % | met at every corner | `signoff sim signoff/akispwm.toml vpos --corner tt --at dim=5` |
-| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.003 to 0.126 %, ss_cold 0.009 to 0.165 %, ff_hot 0.005 to 0.174 %; 8 mismatch samples at code 0: 0.001 to 0.261 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
+| VPOS error, codes 0 to 7, 20 mA | at most 3 % | tt 0.003 to 0.126 %, ss_cold 0.009 to 0.165 %, ff_hot 0.005 to 0.174 %; 8 mismatch samples at code 0: 0.002 to 0.255 % | met at every corner and over the samples | same bench, `--at dim=0,1,2,3,4,5,6,7` |
 | Efficiency, 20 mA, codes 0 to 7 | none | tt 92.9 % at code 5, ss_cold 93.6 %, ff_hot 90.9 % | for information | same runs |
 | Efficiency, 50 mA | at least 75 % | tt 93.9 %, ss_cold 94.6 %, ff_hot 92.3 % | met at every corner | `signoff sim signoff/akispwm.toml load50 --corner tt` |
 | Switching frequency error, 50 mA | at most 2 % | 1000 kHz (0.0 %) at every corner | met at every corner | same run |
-| Output ripple, 50 mA | below 5 mV | tt 2.32 mV, ss_cold 1.99 mV, ff_hot 2.89 mV | met at every corner | same run |
+| Output ripple, 50 mA | below 5 mV | tt 2.33 mV, ss_cold 2.02 mV, ff_hot 2.93 mV | met at every corner | same run |
 | Selector flop faults in the converter runs (own rows) | 0 | 0 in all 49 runs | met at every corner | printed as selector_faults by every converter bench |
 | Selector flop recovery from clear, clock to output (own rows) | at most 1 ns, 20 ns | both flops: recovery -1.19 to -0.83 ns (each takes an edge up to about 1 ns before the clear ends); clock to output 3.5 to 14.3 ns (CLK), 5.3 to 19.85 ns (CKV, 19.85 ns at ss_cold) | met at every corner | `signoff sim signoff/akispwm.toml flop_recovery --corner tt` |
-| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.3 %, ss_cold 91.3 %, ff_hot 87.2 %; 7 of 8 mismatch samples 90.0 to 90.8 %, sample 4 does not settle (drift -0.61 mV, 89.8 %) | met at every corner; under mismatch open (pending) | `signoff sim signoff/akispwm.toml load5 --corner tt` |
-| Switching frequency, 5 mA | 200 to 500 kHz | tt 270 kHz, ss_cold 287 kHz, ff_hot 241 kHz; 7 of 8 mismatch samples 245 to 295 kHz, sample 4 gives no figure | met at every corner; under mismatch open (pending) | same run, `--samples 8` |
-| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.5 %, ss_cold 83.5 %, ff_hot 81.7 % at 1000 kHz; at ff_hot the on-time alternates between about 36 and 157 ns, so its settling depends on where the run ends | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
+| Efficiency, 5 mA, SPWM | at least 65 % (stretch 70 %) | tt 90.3 %, ss_cold 91.3 %, ff_hot 87.2 %; 7 of 8 mismatch samples 89.6 to 90.6 %, sample 4 does not settle (drift -0.72 mV, 90.1 %) | met at every corner; under mismatch open (pending) | `signoff sim signoff/akispwm.toml load5 --corner tt` |
+| Switching frequency, 5 mA | 200 to 500 kHz | tt 270 kHz, ss_cold 287 kHz, ff_hot 241 kHz; 7 of 8 mismatch samples 255 to 330 kHz, sample 4 gives no figure | met at every corner; under mismatch open (pending) | same run, `--samples 8` |
+| Efficiency, 5 mA, FORCE_PWM | reported | tt 84.5 %, ss_cold 83.5 %, ff_hot 80.8 % at 1000 kHz; at ff_hot the on-time alternates between about 36 and 157 ns, so its settling depends on where the run ends | stretch | `signoff sim signoff/akispwm.toml load5_forced --corner tt` |
 | Quiescent current, VDD and VBAT | at most 500 uA | 183 uA | met | `signoff sim signoff/akispwm.toml quiescent --corner tt` |
 | EA loop phase margin (codes 0 and 7) | at least 45 deg | 89.8 to 100.9 deg | met at every corner | `signoff sim signoff/akispwm.toml ea_loop --corner tt` |
 | Sense loop phase margin at 130 mA | at least 45 deg | 77.3 to 79.0 deg | met at every corner | `signoff sim signoff/akispwm.toml sense_loop --corner tt` |
 | Comparator delay, VE 0.25 to 0.65 V | at most 60 ns | 32.7 to 33.4 ns; 8 mismatch samples at tt 24.6 to 37.6 ns | met at every corner and over the samples (ideal 5 uA bias) | `signoff sim signoff/akispwm.toml comparator --corner tt` |
 | VCO at VE - VC0 = 0.18 V | 200 to 500 kHz | 258 to 417 kHz; 8 mismatch samples at tt 306 to 366 kHz | met at every corner and over the samples (ideal 5 uA bias) | `signoff sim signoff/akispwm.toml vco_law --corner tt` |
 | ZCD trip current | at most 10 mA | 0.27 to 4.70 mA; 8 mismatch samples at tt 0.33 to 7.06 mA | met at every corner and over the samples | `signoff sim signoff/akispwm.toml zcd_trip --corner tt` |
-| Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.833 V, ss_cold 1.659 V; ff_hot 2.018 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
+| Largest voltage on a ZCD 1.8 V device over a converter run | under 1.95 V (device range) | tt 1.891 V, ss_cold 1.662 V; ff_hot 2.013 V, where the rail itself is 1.98 V | met at tt and ss_cold; ff_hot is the locked corner above the range | printed as zcd_vmax_v by every converter bench |
 | Switch on-resistance, PMOS / NMOS | at most 0.45 / 0.35 ohm | 0.434 / 0.279 (ss_cold), 0.469 / 0.315 (tt), 0.464 / 0.334 ohm (ff_hot), driven through the driver | NMOS met; PMOS missed at tt and ff_hot after three recorded attempts | `signoff sim signoff/akispwm.toml power_ron --corner tt` |
 | Gate energy per cycle at VBAT 4.2 V, drawn by the driver | at most 0.5 nJ | 0.481 nJ at ff_hot | met | same bench, `--corner ff_hot` |
 | Peak inductor current at the upper VE clamp (own row) | 0.34 A within 20 % | ss_cold 0.314 A, tt 0.341 A, ff_hot 0.388 A (DC; the ramp and comparator delay add up to about 15 mA) | met at every corner | `signoff sim signoff/akispwm.toml peak_limit --corner tt` |
