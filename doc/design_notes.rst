@@ -163,8 +163,11 @@ Mismatch samples that start far from their VE
    -0.91 mV, past a VPOS peak 5.8 mV over its level near 25 us. With the
    flop change, the lower clamp's selection and the upper clamp's sharper
    knee each undone in turn in sample 4's deck, it drifted -0.60 to -0.62 mV
-   all the same; the upper clamp's level generator was not undone. A start
-   that finds each sample's own VE is not built.
+   all the same; the upper clamp's level generator was not undone. The
+   hold of C1 added ten devices and drew the samples again, and in the CI
+   run after it sample 4 drifted -0.72 mV with VE ending at 0.398 V, while
+   the other seven settled. A start that finds each sample's own VE is not
+   built.
 
 Code steps on the VE clamps
    The review deck review_code_step steps DIM_P between codes 0 and 7 at a
