@@ -148,8 +148,8 @@ XMLO lc IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMLC lc lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLD n1 lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 * Tell when the lower clamp draws
-* XMLE copies MLC's current 1:1 against 0.25 uA from XMLS (a tenth of the
-* 2.5 uA of MLT at w/l 1/4), so lw falls once MLD sinks about 4 uA from n1.
+* XMLE copies MLC's current 1:1 against 0.25 uA from XMLS (w/l 1/4, a tenth
+* of MLT's 2.5 uA), so lw falls once MLD sinks about 4 uA from n1.
 * A full error on the pair makes MLD sink the whole 10 uA tail, 2.5 times
 * that. XMLE adds 4 um2 to the 68 um2 of gate on lc.
 XMLE lw lc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
