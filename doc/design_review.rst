@@ -541,6 +541,15 @@ ratio under 1, ripple at most 5 mV, and peak inductor current under the
 clamp of about 300 mA. CPU minutes are ngspice's analysis time for the run,
 one thread each, with free cores on the machine.
 
+C1 of the error amplifier is now held while a VE clamp draws (G1). The
+DIM_P steps (review_dim and review_code_step) at every corner, review_skip,
+review_powerup and review_enable at tt, and review_ccm at code 7, ff_hot
+were run with the hold and are given with it below. The load steps,
+review_ccm otherwise, review_code0, and review_powerup and review_enable at
+ss_cold and ff_hot were run before it and not again. The hold acts only
+while a clamp sinks about 4 uA, and the steady states that were compared
+(code 7 at 50 mA at tt, review_ccm at ff_hot, load5 at ss_cold) did not move.
+
 Load steps (R3), review_step at code 5, a step of 1, 2 or 5 mA over 1 us at
 10 us, 51 us in all:
 
