@@ -846,8 +846,10 @@ precharged while parked:
      - 4.6
 
 DIM_P step from 5 to 2 at 10 us and back at 230 us (F11, G1), review_dim at
-20 mA, 330 us in all. Each error is the mean over the last 10 us before the
-step back or before the end of the run:
+20 mA, 330 us in all, with C1 held on a clamp. Each error is the mean over
+the last 10 us before the step back or before the end of the run. The runs
+shared eight cores with eight or nine others, so their CPU minutes are about
+twice those of a free machine (20 minutes before the hold):
 
 .. list-table::
    :header-rows: 1
@@ -859,23 +861,58 @@ step back or before the end of the run:
      - Final error
      - CPU minutes
    * - tt
-     - 2.72 %
-     - 1.15 %
-     - 1.53 %
-     - 0.58 %
-     - 20.8
+     - 1.08 %
+     - 0.35 %
+     - 0.35 %
+     - 0.11 %
+     - 42.3
    * - ss_cold
-     - 2.78 %
-     - 1.44 %
-     - 1.17 %
-     - 1.07 %
-     - 19.6
+     - 0.70 %
+     - 0.26 %
+     - 0.37 %
+     - 0.14 %
+     - 39.3
    * - ff_hot
-     - 2.73 %
-     - 0.89 %
-     - 1.80 %
-     - 0.22 %
-     - 20.0
+     - 1.44 %
+     - 0.37 %
+     - 0.59 %
+     - 0.19 %
+     - 39.9
+
+Code steps (G1, G2), review_code_step with C1 held on a clamp, at the
+corner's VBAT unless given, from start levels read over runs of the same
+deck at the same corner. The time runs from the step until VPOS stays
+within 3 % of the new code. Figures are for tt / ss_cold / ff_hot, with the
+same crowd on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Excursion past the code
+     - Size
+     - Time to within 3 %
+     - CPU minutes
+   * - 7 to 0, 50 mA
+     - undershoot
+     - 0.43 / 0.05 / 0.70 %
+     - 128.6 / 128.6 / 128.9 us
+     - 38.0 / 38.8 / 42.0
+   * - 0 to 7, 50 mA, VBAT 3.3 V
+     - overshoot
+     - 0.54 / 0.52 % / none (1.71 % low at the end)
+     - 100.1 / 84.2 / 166.3 us
+     - 56.5 / 56.8 / 73.8
+   * - 7 to 0, 5 mA
+     - undershoot
+     - 1.01 / 0.97 / 0.98 %
+     - 1283.5 / 1284.6 / 1287.2 us
+     - 61.6 / 58.0 / 58.0
+   * - 0 to 7, 5 mA
+     - overshoot
+     - 0.65 / 0.58 / 0.81 %
+     - 53.9 / 51.4 / 52.9 us
+     - 32.3 / 34.1 / 41.8
 
 Code 0 at VBAT 4.2 V and 50 mA (C2), review_code0, last ten periods of 30 us:
 
