@@ -744,6 +744,10 @@ FORCE_PWM at light load (R6), review_skip at code 5, 150 CLK edges in 150 us:
      - 0.050 %
      - 20.4
 
+With C1 held on a clamp the two runs at tt read the same, 4 pulses and
+0.030 % at no load and 150 pulses and 0.042 % at 0.5 mA (42.0 CPU minutes
+for the two in a crowded machine). The other corners were not rerun.
+
 Power-up with the latch preset (R7), review_powerup at code 5 and 5 mA, VDD
 ramped from zero in 10 us, 80 us in all, with C1 precharged while parked
 (``make review CORNER=C``, the review_powerup line). The largest error is
