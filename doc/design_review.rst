@@ -324,6 +324,13 @@ change (the CI run).
        clamp warnings (A2, Eta0, Pdibl) on minimum-length devices, the kit
        cells included. The driver's operating point at ss_cold is found only
        by ngspice's transient start, after gmin and source stepping fail.
+       The ea deck lacked the FORCE port that the lower clamp's selection
+       added; with it, ``OPCHECK_CELLS=ea bash scripts/opcheck.sh`` after C1's
+       hold was added: no fatal error, tt clean, the same Eta0, A2 and
+       Pdibl1 warnings at ss_cold and ff_hot on minimum-length devices (the
+       hold NAND's NMOS among them), and at ff_hot the point is found after
+       gmin stepping fails. HOLD reads 0 V at every corner with FB at VREF.
+       The other cells were not rerun.
    * - F8
      - ZCD 1.8 V devices saw 2.66 V with SW below ground.
      - not rated serious

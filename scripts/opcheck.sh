@@ -5,7 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 combined=$PDK_ROOT/sky130A/libs.tech/combined
 hd_spice=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 work=$root/build/opcheck
-cells="bias fb_ladder ea isense_core ramp blank vco zcd driver power_stage spwm_logic"
+cells="${OPCHECK_CELLS:-bias fb_ladder ea isense_core ramp blank vco zcd driver power_stage spwm_logic}"
 corners="tt ss_cold ff_hot"
 mkdir -p "$work"
 
