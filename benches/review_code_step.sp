@@ -14,7 +14,8 @@ akispwm DIM_P step from one code to another at a fixed load
 * output to the new code, so that time is added to the run ahead of tafter. A step
 * up gets 250 us, because before C1 was held on a clamp VPOS at tt and 50 mA was
 * still 0.8 % low 150 us after the step, and at 5 mA it overshot by 3 % and only
-* the load brought it back; with the hold both are within 3 % after 100 us.
+* the load brought it back; with the hold both are within 3 % after 100 us at tt
+* (166 us at ff_hot and VBAT 3.3 V, where VPOS climbs on the current limit).
 .param tafter = {code_to > code_from ? 250u : 150u}
 .param tfall = {code_to < code_from ? 10u * 0.1 * (code_from - code_to) / iload : 0}
 .param tstop = {tstep + tfall + tafter}
