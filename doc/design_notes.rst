@@ -220,8 +220,8 @@ C1 wound up while a clamp held VE
    1.17 / 1.45 % without HOLD. review_skip at tt still gives 4 pulses in
    150 us at no load (VPOS within 0.03 %) and keeps VPOS within 0.04 % at
    0.5 mA, and load5 at ss_cold settles as before (drift 0.11 mV, VE 0.293
-   V). Each figure is from ``signoff sim benches/review.toml review_code_step --corner C
-   --samples 0 --at code_from=A --at code_to=B --at load_ma=L``, ``signoff
+   V). Each figure is from ``signoff sim benches/review.toml
+   review_code_step --corner C --samples 0 --at code_from=A --at code_to=B --at load_ma=L``, ``signoff
    sim benches/review.toml review_dim --corner C``, ``signoff sim
    benches/review.toml review_skip --corner tt --at load_ma=0,0.5`` and
    ``signoff sim signoff/akispwm.toml load5 --corner ss_cold --samples 0``
